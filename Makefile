@@ -1,0 +1,72 @@
+# cascaderatio: build everything from source, run the tests and the sign-off.
+#   make          schematics and symbols from the cell sources, netlists, the sequencer's d_cosim library
+#   make demo     converts X = 300 mV, Y = 150 mV at typical and prints the density beside its ideal
+#   make test     the project's own tests, then `signoff run signoff/cascaderatio.toml`, whole
+# Longer runs, recorded in docs/: make ota1_chop (R2), make runtimes (R10).
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS   := bias innet fbsw ota1 cint1 ota2 rcint2 comp
+SCH     := $(CELLS:%=cells/%.sch)
+NETS    := $(CELLS:%=build/cells/%.spice)
+CONFIG  := signoff/cascaderatio.toml
+
+.PHONY: all sch netlists cosim demo test unit signoff ota1_chop runtimes clean
+# xschem runs that start together can exit with no netlist: netlist one cell at a time.
+.NOTPARALLEL:
+
+all: netlists cosim
+
+# Generated schematics and symbols, committed beside their sources.
+cells/%.sch cells/%.sym &: cells/%.cell tools/schgen.py
+	$(PYTHON) tools/schgen.py $<
+
+sch: $(SCH)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $< > build/cells/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/cells/$*.log"; exit 1; }
+
+netlists: $(NETS)
+	$(PYTHON) tools/netcheck.py $(NETS)
+
+# The sequencer in ngspice: Verilator through ngspice's vlnggen script. Its output is named
+# after the first Verilog (.v) file, the wrapper with one input and one output vector.
+cosim: build/seq_cosim.so
+
+build/seq_cosim.so: rtl/seq.sv rtl/seq_cosim.v
+	@mkdir -p build && rm -rf build/seq_cosim_obj_dir
+	cd build && ngspice vlnggen ../rtl/seq.sv ../rtl/seq_cosim.v > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no library; see build/vlnggen.log"; exit 1; }
+
+clean:
+	rm -rf build
+
+# ---- Tests -------------------------------------------------------------------------------------
+# unit: the project's own tests (no sign-off check among them): the sequencer's R1 test in
+# Icarus, the co-simulation smoke run in ngspice, and the density measurement's tests.
+unit: all
+	@mkdir -p build
+	iverilog -g2012 -o build/seq_tb.vvp rtl/seq.sv tests/seq_tb.sv
+	vvp -n build/seq_tb.vvp
+	ngspice -b benches/seq_smoke.sp
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+# make demo: X = 300 mV, Y = 150 mV, gain one, at typical; the density beside its ideal, 1/3.
+demo: all
+	signoff sim $(CONFIG) mod_g1 --corner tt --out build/signoff/demo | tee build/demo.log
+	@grep -o 'density=[-0-9.e+]*' build/demo.log | head -1 | sed 's/density=//' | \
+	  awk '{ printf "density = %.5f (ideal 1/3 = 0.33333, error %+.5f)\n", $$1, $$1 - 1/3 }'
+
+# Design review R2: OTA1's charge disturbed per chop toggle at v1 = +-0.5 V, and the charge of
+# the swapped input capacitance near X = Y (issue case 2), at each corner. Recorded in docs/review.md.
+ota1_chop: all
+	signoff sim $(CONFIG) ota1_chop --corner tt,ss_cold,ff_hot --out build/signoff/ota1_chop

@@ -1,0 +1,237 @@
+"""Tests of tools/density.py (run from the project root: python3 -m pytest tests/test_density.py).
+
+Synthetic bitstreams are written as ngspice's `wrdata FILE v(bs) v(bs_strobe)` writes them
+(t v(bs) t v(bs_strobe), one line a time point) into tests/cases/density_gen_*.txt, with the
+sequencer's timing: a period of 800 ns, bs changing at tick 1 (50 ns), bs_strobe high from
+tick 2 to tick 10 (100 ns to 500 ns), 0.5 ns edges. The small broken files are kept in
+tests/cases/. One test runs benches/seq_smoke.sp (needs `make cosim`) and reads the file that
+ngspice itself wrote, so the real format is checked too.
+"""
+
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+TOOL = ROOT / "tools" / "density.py"
+sys.path.insert(0, str(ROOT / "tools"))
+import density  # noqa: E402
+
+T = 800e-9        # one period
+TICK = 50e-9
+EDGE = 0.5e-9
+
+
+def write_stream(name, bits, vdd=1.8, hi=None, lo=0.0, flip_at=None):
+    """Write a wrdata-format file for a list of +1/-1 bits, one bit a period.
+
+    bs goes to the bit's level at tick 1; bs_strobe is 0..vdd, high from tick 2 to tick 10.
+    hi/lo: bs levels (default vdd and 0). flip_at: a tick between the strobe's rise and its fall
+    where bs turns to the opposite level, so that the rising and the falling edge see unequal
+    values (both orders occur: +1 then low, -1 then high).
+    """
+    hi = vdd if hi is None else hi
+    level = {1: hi, -1: lo}
+    rows = [(0.0, lo, 0.0)]
+    bs = lo
+    for n, b in enumerate(bits):
+        t0 = (n + 1) * T            # tick 0 of this period (one idle period first)
+        new = level[b]
+        # bs edge at tick 1
+        rows.append((t0 + TICK, bs, 0.0))
+        rows.append((t0 + TICK + EDGE, new, 0.0))
+        bs = new
+        # strobe rise at tick 2
+        rows.append((t0 + 2 * TICK, bs, 0.0))
+        rows.append((t0 + 2 * TICK + EDGE, bs, vdd))
+        if flip_at is not None:
+            other = level[-b]
+            rows.append((t0 + flip_at * TICK, bs, vdd))
+            rows.append((t0 + flip_at * TICK + EDGE, other, vdd))
+            bs = other
+        # strobe fall at tick 10
+        rows.append((t0 + 10 * TICK, bs, vdd))
+        rows.append((t0 + 10 * TICK + EDGE, bs, 0.0))
+    rows.append(((len(bits) + 1) * T, bs, 0.0))
+    path = CASES / f"density_gen_{name}.txt"
+    with open(path, "w") as fh:
+        for t, v_bs, v_st in rows:
+            fh.write(f" {t:.9e}  {v_bs:.6e}  {t:.9e}  {v_st:.6e} \n")
+    return path
+
+
+def run(path, vdd="1.8"):
+    args = [sys.executable, str(TOOL)]
+    if vdd is not None:
+        args += ["--vdd", str(vdd)]
+    args.append(str(path))
+    return subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
+
+
+def figure(out, name):
+    for line in out.splitlines():
+        key, sep, value = line.partition(" = ")
+        if sep and key.strip() == name:
+            return float(value)
+    raise AssertionError(f"no '{name} = ' in {out!r}")
+
+
+def expected(bits):
+    """The window's exact triangular mean, written out here apart from the tool."""
+    num = Fraction(0)
+    den = Fraction(0)
+    for k in range(256):
+        w = min(k + 1, 256 - k)
+        num += w * bits[32 + k]
+        den += w
+    return num / den
+
+
+def repeat(pattern, n):
+    return [pattern[i % len(pattern)] for i in range(n)]
+
+
+# ---- known densities ------------------------------------------------------------------------------
+
+def test_weights_are_triangular():
+    w = density.weights()
+    assert len(w) == 256
+    assert w[0] == 1 and w[127] == 128 and w[128] == 128 and w[255] == 1
+    assert sum(w) == 16512
+
+
+@pytest.mark.parametrize("phase", [0, 1, 2])
+def test_one_one_minus_one_reads_one_third(phase):
+    """Worked out: the weighted sum is 5504 of 16512, 1/3 exactly at each phase of the pattern
+    (the triangle is two 128-long boxes convolved, and each box's error cancels in the other)."""
+    bits = repeat([1, 1, -1], 300 + phase)[phase:]
+    exact = expected(bits)
+    assert exact == Fraction(1, 3)
+    res = run(write_stream(f"third_{phase}", bits))
+    assert res.returncode == 0, res.stderr
+    d = figure(res.stdout, "density")
+    assert d == pytest.approx(float(exact), abs=1e-6)
+    assert figure(res.stdout, "bits") == 300
+
+
+def test_one_third_is_not_two_thirds_or_minus_one_third():
+    """A factor of 2 (0/1 bits) or a swapped sign must not pass for the true density 1/3."""
+    res = run(write_stream("third_sign", repeat([1, 1, -1], 300)))
+    d = figure(res.stdout, "density")
+    assert abs(d - 1 / 3) < 0.002
+    assert abs(d - 2 / 3) > 0.3 and abs(d + 1 / 3) > 0.6
+
+
+def test_minus_one_third():
+    bits = repeat([-1, -1, 1], 300)
+    res = run(write_stream("minus_third", bits))
+    assert figure(res.stdout, "density") == pytest.approx(float(expected(bits)), abs=1e-6)
+    assert figure(res.stdout, "density") < -0.33
+
+
+def test_window_is_bits_33_to_288():
+    """-1 in the 32 settling bits and after bit 288, +1 between: exactly 1 (an offset of one reads less)."""
+    bits = [-1] * 32 + [1] * 256 + [-1] * 12
+    res = run(write_stream("window", bits))
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "density") == pytest.approx(1.0, abs=1e-9)
+    shifted = [-1] * 33 + [1] * 256 + [-1] * 11
+    res = run(write_stream("window_late", shifted))
+    assert figure(res.stdout, "density") < 0.9999
+
+
+def test_weighting_is_triangular_not_flat():
+    """Outer quarters +1, middle half -1: a flat mean gives 0, the triangle (4160 - 12352)/16512."""
+    window = [1] * 64 + [-1] * 128 + [1] * 64
+    bits = [1] * 32 + window
+    res = run(write_stream("triangle", bits))
+    assert figure(res.stdout, "density") == pytest.approx((4160 - 12352) / 16512, abs=1e-6)
+
+
+# ---- it picks the right thing where the choices differ ----------------------------------------------
+
+@pytest.mark.parametrize("bit", [1, -1])
+def test_rising_edge_not_falling_edge(bit):
+    """bs turns over between the strobe's rise and its fall, in both orders: the rise's value counts."""
+    res = run(write_stream(f"flip_{'pos' if bit > 0 else 'neg'}", [bit] * 290, flip_at=6))
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "density") == pytest.approx(bit, abs=1e-9)
+
+
+def test_rising_edge_mixed_stream():
+    bits = repeat([1, 1, -1], 300)
+    res = run(write_stream("flip_third", bits, flip_at=6))
+    assert figure(res.stdout, "density") == pytest.approx(float(expected(bits)), abs=1e-6)
+
+
+def test_threshold_is_half_of_vdd_high_supply():
+    """At 1.98 V a 'low' of 0.95 V is below 0.99 V (a fixed 0.9 V threshold would call it high)."""
+    bits = repeat([1, 1, -1], 300)
+    res = run(write_stream("vdd198", bits, vdd=1.98, lo=0.95), vdd="1.98")
+    assert figure(res.stdout, "density") == pytest.approx(float(expected(bits)), abs=1e-6)
+
+
+def test_threshold_is_half_of_vdd_low_supply():
+    """At 1.62 V a 'high' of 0.85 V is above 0.81 V (a fixed 0.9 V threshold would call it low)."""
+    bits = repeat([1, 1, -1], 300)
+    res = run(write_stream("vdd162", bits, vdd=1.62, hi=0.85), vdd="1.62")
+    assert figure(res.stdout, "density") == pytest.approx(float(expected(bits)), abs=1e-6)
+
+
+# ---- what must fail -------------------------------------------------------------------------------
+
+def assert_fails(res, words):
+    assert res.returncode != 0
+    assert "density" not in res.stdout
+    assert res.stderr.strip(), "no message on stderr"
+    for w in words:
+        assert w in res.stderr, res.stderr
+
+
+def test_exactly_288_strobes_pass_287_fail():
+    res = run(write_stream("n288", repeat([1, -1], 288)))
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "bits") == 288
+    assert_fails(run(write_stream("n287", repeat([1, -1], 287))), ["287", "288"])
+
+
+def test_missing_file():
+    assert_fails(run(CASES / "density_no_such_file.txt"), ["no such file"])
+
+
+def test_empty_file():
+    assert_fails(run(CASES / "density_empty.txt"), ["empty"])
+
+
+def test_garbled_file():
+    assert_fails(run(CASES / "density_garbled.txt"), ["not a number"])
+
+
+def test_wrong_columns():
+    assert_fails(run(CASES / "density_columns.txt"), ["4 columns"])
+
+
+def test_missing_vdd():
+    assert_fails(run(write_stream("novdd", repeat([1, 1, -1], 300)), vdd=None), ["--vdd"])
+
+
+def test_bad_vdd():
+    assert_fails(run(write_stream("badvdd", repeat([1, 1, -1], 300)), vdd="-1.8"), ["--vdd"])
+
+
+# ---- the format ngspice really writes --------------------------------------------------------------
+
+def test_reads_the_cosimulation_output():
+    """seq_smoke.sp writes wrdata v(bs) v(bs_strobe) from the real d_cosim run; its 16 bits are the
+    cmp pattern of periods 4..19, and 16 strobes are too few for a density."""
+    smoke = subprocess.run(["ngspice", "-b", "benches/seq_smoke.sp"], capture_output=True, text=True,
+                           cwd=ROOT, timeout=300)
+    assert smoke.returncode == 0, smoke.stdout[-2000:] + smoke.stderr[-2000:]
+    path = ROOT / "build" / "seq_smoke" / "bits.txt"
+    bits = density.bits_at_strobes(density.read_wrdata(str(path)), 1.8)
+    assert bits == [1, 1, -1, 1, -1, -1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1]
+    assert_fails(run(path), ["16", "288"])
