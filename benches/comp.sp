@@ -9,7 +9,17 @@ comp: the comparator's decision delay at 1 mV, its offset from slow ramps, and i
 * cmp is read 50 ns after each edge, as the sequencer does. Each ramp must flip cmp exactly once;
 * its threshold is the midpoint of the inputs of the two periods around the flip, and offset_mv is
 * the mean of the rising and falling thresholds (hyst_mv their difference).
+* Each of periods 2..9 must also decide the sign of its input (read 50 ns after the edge): a latch
+* that only toggles, or decides by its last state, fails here instead of passing the delay part.
+* Not covered: mismatch (random offset is not sampled; offset_mv is the systematic part), noise,
+* supply ripple, input common modes other than vcm2, and ota2's own output as the source.
 .param tper=800n t0=2u
+* Step control. The StrongARM resolves in about 0.15 ns on nodes of a few fF (a few fC). With the
+* default chgtol (10 fC) the truncation-error test cannot see those charges, the step stays at its
+* maximum across the regeneration and the trapezoidal rule resolves the latch by its history, not by
+* its input (decisions inverted or alternating at any input within +-12 mV). chgtol = 10 aC and
+* trtol = 1 let the step follow the latch; checked against a 2 ps fixed-step run.
+.options chgtol=1e-17 trtol=1 num_threads=1
 vdd vdd 0 {vdd}
 vmc vdd vddc 0
 iib vdd ibias 10u
@@ -35,53 +45,42 @@ xc out2p out2n clk cmp ibc vddc 0 comp
 ccmp cmp 0 20f
 .control
 tran 0.5n 202u
-linearize v(clk) v(cmp) v(out2p) v(out2n) i(vmc)
-let tstep = 0.5n
 let tp = 800n
 let t0 = 2u
-let vh = v(clk)[0]*0 + 0
-let vdd2 = (v(cmp)[0]*0) + 0
 * supply from the deck's parameter, read back from the clock's high level
-let vhi = v(clk)[floor((t0 + 200n)/tstep)]
+meas tran vhi find v(clk) at=2.2u
 let vth = vhi/2
-let c = v(cmp)
-let k = v(clk)
-let vin = v(out2p) - v(out2n)
-let ic = i(vmc)
-* ---- delay: periods 2..9 -------------------------------------------------------------------
+* ---- delay and sign: periods 2..9 (input +1 mV in even periods, -1 mV in odd ones) ---------
 let delay_max = 0
 let bad = 0
 let p = 2
 while p < 10
   let te = t0 + p*tp
-  * clock crossing: scan a 10 ns window around the edge
-  let i = floor((te - 5n)/tstep)
+  let tw = te - 5n
+  let tr = te + 50n
   let tclk = -1
-  while i < floor((te + 5n)/tstep)
-    if k[i] < vth
-      if k[i+1] >= vth
-        let tclk = (i + (vth - k[i])/(k[i+1] - k[i]))*tstep
-      end
-    end
-    let i = i + 1
-  end
-  * cmp crossing: the first after the clock edge, within 300 ns
-  let i = floor(te/tstep)
   let tc = -1
-  let iend = floor((te + 300n)/tstep)
-  while i < iend
-    if (c[i] - vth)*(c[i+1] - vth) <= 0
-      if c[i] <> c[i+1]
-        let tc = (i + (vth - c[i])/(c[i+1] - c[i]))*tstep
-        break
-      end
-    end
-    let i = i + 1
-  end
+  let dec = -10
+  meas tran tclk when v(clk)=$&vth rise=1 td=$&tw
+  meas tran tc when v(cmp)=$&vth cross=1 td=$&tw
+  meas tran dec find v(cmp) at=$&tr
   if tclk < 0
     let bad = bad + 1
   end
   if tc < 0
+    let bad = bad + 1
+  end
+  if tc > te + 100n
+    let bad = bad + 1
+  end
+  if dec < -1
+    let bad = bad + 1
+  end
+  * the decision must follow the input's sign: 1 in even periods (+1 mV), 0 in odd ones
+  let odd = p - 2*floor(p/2)
+  let got = dec gt vth
+  if odd + got <> 1
+    echo "comp: period $&p decided against the sign of its 1 mV input"
     let bad = bad + 1
   end
   if tc - tclk > delay_max
@@ -90,23 +89,43 @@ while p < 10
   let p = p + 1
 end
 if bad > 0
-  echo "comp: cmp did not toggle after every edge of the alternating +-1 mV input, no figure printed"
+  echo "comp: cmp did not follow the alternating +-1 mV input within 100 ns of every edge, no figure printed"
   quit 1
 end
 let delay_ns = delay_max*1e9
-let i1 = floor((t0 + 2*tp)/tstep)
-let i2 = floor((t0 + 10*tp)/tstep)
-let idd_ua = mean(ic[i1,i2])*1e6
+let tia = t0 + 2*tp
+let tib = t0 + 10*tp
+let idd = 0
+meas tran idd avg i(vmc) from=$&tia to=$&tib
+if idd <= 0
+  echo "comp: no average supply current found, no figure printed"
+  quit 1
+end
+let idd_ua = idd*1e6
 * ---- ramps: decisions read 50 ns after each edge --------------------------------------------
+* ('gt', not '>': in a let, '>' redirects the output to a file and leaves the raw voltage)
+* linearize makes a new plot: carry the figures and constants across as text
+set s_delay = "$&delay_ns"
+set s_idd = "$&idd_ua"
+set s_vth = "$&vth"
+linearize v(cmp) v(out2p) v(out2n)
+let tstep = 0.5n
+let tp = 800n
+let t0 = 2u
+let vth = $s_vth
+let delay_ns = $s_delay
+let idd_ua = $s_idd
+let c = v(cmp)
+let vin = v(out2p) - v(out2n)
 let flips_up = 0
 let flips_dn = 0
 let th_up = 0
 let th_dn = 0
 let p = 10
-let dprev = c[floor((t0 + 9*tp + 50n)/tstep)] > vth
+let dprev = c[floor((t0 + 9*tp + 50n)/tstep)] gt vth
 let vprev = vin[floor((t0 + 9*tp)/tstep)]
 while p < 250
-  let dnow = c[floor((t0 + p*tp + 50n)/tstep)] > vth
+  let dnow = c[floor((t0 + p*tp + 50n)/tstep)] gt vth
   let vnow = vin[floor((t0 + p*tp)/tstep)]
   if p > 10
     if dnow <> dprev

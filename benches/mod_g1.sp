@@ -1,13 +1,14 @@
 mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: density 1/3; supply power
 * Every analog block is transistors; the sequencer runs in d_cosim. The bitstream is written to
 * bits.txt and tools/density.py (the bench's post script) prints its sinc2-weighted density over
-* the 256 periods after 32 settling periods.
+* the 256 periods after 32 settling periods. inc/mod_decisions.spice checks the comparator's
+* decisions against the sign of its input over the same window.
 .param xin=0.3 yin=0.15 rng=0
 .include inc/mod_circuit.spice
 .options method=gear
 .control
 set num_threads=1
-save v(bs) v(bs_strobe) v(vdd) vdd#branch
+save v(bs) v(bs_strobe) v(vdd) vdd#branch v(clk_cmp) v(cmp) v(xmod.out2p) v(xmod.out2n)
 tran 2n 246u
 wrdata bits.txt v(bs) v(bs_strobe)
 meas tran vdd_end find v(vdd) at=240u
@@ -18,6 +19,7 @@ meas tran t_last when v(bs_strobe)=$&thr rise=288
 meas tran iavg avg vdd#branch from=$&t_first to=$&t_last
 let power_mw = -iavg*vdd_end*1000
 print power_mw
+.include inc/mod_decisions.spice
 rusage totaltime
 .endc
 .end

@@ -2,31 +2,67 @@ startup: whole circuit from a supply ramp with no initial conditions
 * VDD ramps 0 -> vdd in 5 us; the sequencer releases reset at 10 us and the loop runs at
 * X = 300 mV, Y = 150 mV, gain one. Figure: time from 90 % supply until the bias (the reference
 * diode and both common-mode references) and the output common modes of both OTAs stay within
-* 10 mV of their final values (the mean over 36..40 us).
+* 10 mV of their final values (the mean over 36..40 us), each taken as its mean over a clock period.
 .param xin=0.3 yin=0.15 rng=0
 .include inc/mod_circuit.spice
 .options method=gear
 .control
 set num_threads=1
-save v(vdd) v(xmod.ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
+save v(vdd) v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
 tran 2n 40u
-let cm1 = (v(xmod.out1p) + v(xmod.out1n))/2
-let cm2 = (v(xmod.out2p) + v(xmod.out2n))/2
-let vb = v(xmod.ibias)
-let vr1 = v(xmod.vcm1)
-let vr2 = v(xmod.vcm2)
 meas tran vdd_end find v(vdd) at=39u
 let thr = 0.9*vdd_end
 meas tran t90 when v(vdd)=$&thr rise=1
-set worst = 0
+* a uniform 2 ns grid, so that a window's mean is the mean of its points
+linearize v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
+let i1 = floor(36u/2n)
+let i2 = length(time) - 1
+let cm1 = (v(xmod.out1p) + v(xmod.out1n))/2
+let cm2 = (v(xmod.out2p) + v(xmod.out2n))/2
+let vb = v(ibias)
+let vr1 = v(xmod.vcm1)
+let vr2 = v(xmod.vcm2)
+let t90 = tran1.t90
+* For each signal: its final value is its mean over 36..40 us (five clock periods). The loop's
+* switching moves the output common modes within every 800 ns period; the operating point is the
+* mean over each period (windows of 800 ns from t = 0), and a signal has settled after the last
+* period whose mean lies more than 10 mV from the final value. Each signal's instantaneous
+* excursion over the final window is printed beside it, and the instant it last lay more than
+* 10 mV away (settle_inst_us, the latest of them: a printed figure, not the row's).
+let t_settle = t90
+let t_inst = t90
+let np = floor(length(time)/400)
 foreach sig vb vr1 vr2 cm1 cm2
-  meas tran fin_$sig avg $sig from=36u to=40u
-  let dev_$sig = abs($sig - fin_$sig)
-  meas tran tset_$sig when dev_$sig=0.01 cross=last
+  let fin = mean({$sig}[i1,i2])
+  let late = (abs({$sig} - fin) gt 0.01)*time
+  let tl = vecmax(late)
+  let wmax = vecmax({$sig}[i1,i2]) - fin
+  let wmin = vecmin({$sig}[i1,i2]) - fin
+  let k = 0
+  let tp = 0
+  while k < np
+    let ka = k*400
+    let kb = ka + 399
+    let pm = mean({$sig}[ka,kb])
+    if abs(pm - fin) > 0.01
+      let tp = (k + 1)*800n
+    end
+    let k = k + 1
+  end
+  echo "$sig: final value $&fin V; period mean last outside 10 mV at $&tp s; instantaneous at $&tl s; excursion over 36..40 us $&wmin .. $&wmax V"
+  if tp > t_settle
+    let t_settle = tp
+  end
+  if tl > t_inst
+    let t_inst = tl
+  end
 end
-let t_settle = max(max(max(tset_vb, tset_vr1), max(tset_vr2, tset_cm1)), tset_cm2)
+if t_settle > 35.9u
+  echo "startup: a period mean is still more than 10 mV from its final value inside the final window"
+end
+let settle_inst_us = (t_inst - t90)*1e6
 let settle_us = (t_settle - t90)*1e6
-print settle_us
+print settle_us settle_inst_us
 rusage totaltime
 .endc
 .end

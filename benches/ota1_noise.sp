@@ -1,0 +1,96 @@
+ota1_noise: first-integrator OTA, input-referred noise at 100 kHz, chopper held static (an estimate)
+* ngspice has no periodic noise analysis: this is an estimate from .noise with chop held at 0
+* (straight), as the specification asks. The OTA runs open loop with its real loads: C1 (cint1)
+* from its inputs to its outputs, the second stage's network (rcint2, R2 = 200 kOhm per side) into
+* stand-ins for ota2's virtual ground, its bias cell. Its inputs are driven at the summing nodes'
+* 0.6 V from bench sources (noiseless), so the resistors of the input network add nothing here:
+* the figure is the OTA's own noise (with its bias cell, its CMFB and its loads' noise divided by
+* its gain, so a slight overestimate of the amplifier alone).
+* Bench-only DC servo: out1p - out1n is integrated (1 F) and fed back onto the inputs' difference,
+* with a loop corner far below 1 Hz; its state is frozen at every frequency of the analysis.
+* Figures:
+*   vn_nv        input-referred noise at 100 kHz, nV/rtHz (the row's figure; inoise of .noise,
+*                referred through the OTA's own gain from its differential input)
+*   vn_1k_nv     the same at 1 kHz, and vn_100_nv at 100 Hz: with the chopper static these hold
+*                every device's 1/f noise, the chopped devices' included
+*   vn_unch_100_nv  at 100 Hz, only the devices that sit outside all three choppers (the NMOS and
+*                PMOS cascodes, the second stage with its loads and nulling resistors, the CMFB's
+*                sense resistors and error amplifier), referred to the input: the part of the 1/f
+*                noise that chopping does not remove (the second review's case on unchopped loads)
+*   dc_gain_db   |A| at 10 Hz, a cross-check of ota1_ol
+* No KLU in this deck (it breaks .noise).
+vdd vdd 0 {vdd}
+iib vdd ibias 10u
+xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 bias
+vib2 ib2 0 {vdd-0.7}
+vibc ibc 0 {vdd-0.7}
+* Inputs: 0.6 V common mode, the servo's correction sv split antisymmetrically, vin the AC source
+vcmi cmi 0 0.6
+egp gpx cmi sv 0 0.5
+egn gn cmi sv 0 -0.5
+vin gp gpx dc 0 ac 1
+vchs chv 0 0
+vrst rst 0 0
+xc1 gp gn out1p out1n rst vdd 0 cint1
+xo1 gp gn out1p out1n chv vcm1 ib1 vdd 0 ota1
+xr2 out1p out1n vg2p vg2n out2p out2n rst vdd 0 rcint2
+ev2p vg2p 0 vcm1 0 1
+ev2n vg2n 0 vcm1 0 1
+vo2p out2p 0 {0.5*vdd}
+vo2n out2n 0 {0.5*vdd}
+* DC servo: sv = -(1e-9/1 F) times the integral of v1; at DC it holds v1 near Vos/1000
+gsv sv 0 out1p out1n 1e-9
+rsv sv 0 1e12
+csv sv 0 1
+.control
+set num_threads=1
+op
+let v1 = v(out1p) - v(out1n)
+let vcm = (v(out1p) + v(out1n))/2 - v(vcm1)
+print v1 vcm v(sv)
+if abs(v1) > 5m
+  echo "ota1_noise: the servo did not hold out1p - out1n near zero, no figure printed"
+  quit 1
+end
+if abs(vcm) > 20m
+  echo "ota1_noise: the output common mode is not at vcm1, no figure printed"
+  quit 1
+end
+let m = 0
+let opfail = 0
+foreach dev xmtail.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8_lvt xmp2.msky130_fd_pr__pfet_01v8_lvt xmnsp.msky130_fd_pr__nfet_01v8 xmnsn.msky130_fd_pr__nfet_01v8 xmncp.msky130_fd_pr__nfet_01v8 xmncn.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcn.msky130_fd_pr__pfet_01v8_lvt xm2p.msky130_fd_pr__nfet_01v8 xm2n.msky130_fd_pr__nfet_01v8 xmplp.msky130_fd_pr__pfet_01v8 xmpln.msky130_fd_pr__pfet_01v8
+  let m = abs(@m.xo1.{$dev}[vds]) - abs(@m.xo1.{$dev}[vdsat])
+  if m < 0
+    echo "check failed: $dev is out of saturation"
+    let opfail = opfail + 1
+  end
+end
+if opfail > 0
+  echo "ota1_noise: operating point not linear, no figure printed"
+  quit 1
+end
+noise v(out1p,out1n) vin dec 10 10 100k 1
+setplot noise1
+* dec 10 from 10 Hz: index 10 is 100 Hz, 20 is 1 kHz, 40 is 100 kHz
+if abs(frequency[40]/100k - 1) > 1e-6
+  echo "ota1_noise: the analysis grid does not hold 100 kHz, no figure printed"
+  quit 1
+end
+let vn_nv = inoise_spectrum[40]*1e9
+let vn_1k_nv = inoise_spectrum[20]*1e9
+let vn_100_nv = inoise_spectrum[10]*1e9
+* the OTA's gain from its differential input at 100 Hz, for the unchopped devices' referral
+let g100 = onoise_spectrum[10]/inoise_spectrum[10]
+let dc_gain_db = db(onoise_spectrum[0]/inoise_spectrum[0])
+* devices outside all three choppers (output noise densities, V/rtHz, summed in power)
+let s = 0
+foreach dev xmncp.msky130_fd_pr__nfet_01v8 xmncn.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcn.msky130_fd_pr__pfet_01v8_lvt xm2p.msky130_fd_pr__nfet_01v8 xm2n.msky130_fd_pr__nfet_01v8 xmplp.msky130_fd_pr__pfet_01v8 xmpln.msky130_fd_pr__pfet_01v8 xme1.msky130_fd_pr__nfet_01v8_lvt xme2.msky130_fd_pr__nfet_01v8_lvt xmet.msky130_fd_pr__nfet_01v8 xmpd1.msky130_fd_pr__pfet_01v8 xmpd2.msky130_fd_pr__pfet_01v8
+  let s = s + onoise.m.xo1.{$dev}[10]^2
+end
+foreach res xrzp xrzn xrsp xrsn
+  let s = s + onoise_r.xo1.{$res}.rbody[10]^2 + onoise_r.xo1.{$res}.rhead[10]^2
+end
+let vn_unch_100_nv = sqrt(s)/g100*1e9
+print vn_nv vn_1k_nv vn_100_nv vn_unch_100_nv dc_gain_db
+.endc
+.end
