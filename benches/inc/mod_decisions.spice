@@ -3,8 +3,9 @@
 * vdd_end). A long transient cannot afford the tolerances that resolve the StrongARM's
 * regeneration from a sub-millivolt input (benches/comp.sp runs with them); this check shows what
 * the looser run decides: for each period from the 33rd strobe's to the 288th, v2 = out2p - out2n
-* at clk_cmp's rising edge (the sampling instant) and cmp 40 ns later (before the sequencer
-* takes it at tick 1, 50 ns). A decision against the sign of v2 is counted as
+* at clk_cmp's rising edge (the sampling instant; the first point of the transient's output grid
+* after it, at most one step, 5 ns, late: v2 moves under 4 mV in that time) and cmp 40 ns later
+* (before the sequencer takes it at tick 1, 50 ns). A decision against the sign of v2 is counted as
 *   wrong_decisions     where |v2| > 12 mV (the window in which the comparator's own bench saw
 *                       the default tolerances follow the latch's history instead of its input),
 *   close_decisions     where |v2| <= 12 mV (printed only: there the sign is numerical).

@@ -40,9 +40,30 @@ hand-written level above them and holds no device. Ports and signs: docs/interfa
 ## Results
 
 All figures below come from the **schematic** (xschem netlists with estimated wire loads, the
-kit's device models), run by `signoff sim signoff/cascaderatio.toml BENCH --corner CORNER`; the
-bench and corner are named in each row. Nothing here is extracted from a layout yet, and nothing
-comes from a model. RESULTS_TABLE
+kit's device models), from one whole `signoff run signoff/cascaderatio.toml` of this commit's
+circuits (10 minutes 14 seconds on 8 cores); each row names its bench, each column its corner. Nothing here is extracted from a layout yet, and nothing
+comes from a model.
+
+| row (limit) | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33273 | 0.33261 | 0.33467 |
+| ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26478 | 0.26526 | 0.26611 |
+| ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77737 | — | — |
+| power: supply power (≤ 2 mW; plan 1.53 mW) | mod_g1 | 0.618 mW | — | — |
+| startup: settling after a supply ramp (≤ 20 µs) | startup | 9.1 µs | 9.9 µs | 1.1 µs |
+| ota1_dc_gain (≥ 66 dB) | ota1_ol | 101.6 dB | 105.1 dB | 91.3 dB |
+| ota1_phase_margin (≥ 55°) | ota1_loop | 99.3° | 113.1° | 87.2° |
+| ota1_cm_phase_margin (≥ 45°) | ota1_cmloop | 82.4° | 82.6° | 80.5° |
+| ota1_noise at 100 kHz, chopper static, an estimate (≤ 30 nV/√Hz) | ota1_noise | 20.0 nV/√Hz | — | — |
+| offset_mismatch: ratio error at X = Y, 20 samples (±0.004) | offset | −0.0020 .. 0.0019 | −0.0021 .. 0.0019 | −0.0020 .. 0.0019 |
+| ota2_phase_margin (≥ 55°) | ota2_loop | 70.3° | 69.3° | 72.0° |
+| ota2_cm_phase_margin (≥ 45°) | ota2_cmloop | 90.3° | 90.4° | 90.6° |
+
+A dash: the row is set at typical alone. The model, agreement and sequencer rows have no bench
+yet (signoff/pending). OTA1's rows speak of the extracted core; these figures are the schematic's.
+The project's own rows (the offset bench's scale, the comparator's delay, offset and current, and
+each whole-circuit run's comparator decisions) are printed by `signoff run` beside them.
+
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or
 not built yet stands in signoff/pending with its reason. Design failures met on the way:
