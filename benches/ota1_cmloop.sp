@@ -19,6 +19,7 @@ vfo fo 0 dc 0 ac 0
 cfop fo out1p 1e-18
 cfon fo out1n 1e-18
 .control
+set num_threads=1
 op
 .include inc/ota1_opcheck.spice
 if opfail > 0

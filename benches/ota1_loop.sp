@@ -10,6 +10,7 @@ ota1_loop: first-integrator OTA, differential loop gain in its integrator, loade
 .param v1set=0 chs=0
 .include inc/ota1_circuit.spice
 .control
+set num_threads=1
 op
 .include inc/ota1_opcheck.spice
 if opfail > 0

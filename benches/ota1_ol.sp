@@ -8,6 +8,7 @@ ota1_ol: first-integrator OTA, open-loop differential gain in its integrator, wi
 .param v1set=0 chs=0
 .include inc/ota1_circuit.spice
 .control
+set num_threads=1
 op
 print v(xo1.cs) v(xo1.fp) v(xo1.sp) v(xo1.ap) v(xo1.tp) v(xo1.up) v(xo1.ncas) v(xo1.pcas) v(xo1.cmc) v(xo1.cms) v(vcm1) v(out1p) v(out1n) v(vgp) v(vgn) v(xo1.et) v(xo1.nb) v(ib1)
 print @m.xo1.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xo1.xm2p.msky130_fd_pr__nfet_01v8[gm] @m.xo1.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo1.xmptcp.msky130_fd_pr__pfet_01v8[id] @m.xo1.xmnsp.msky130_fd_pr__nfet_01v8[id] @m.xo1.xm2p.msky130_fd_pr__nfet_01v8[id]

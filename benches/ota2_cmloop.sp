@@ -8,6 +8,7 @@ ota2_cmloop: second-integrator OTA, common-mode loop gain in its integrator, loa
 * is checked before any figure is printed. Figures: pm_deg and ugf_mhz at the highest unity crossing.
 .include inc/ota2_circuit.spice
 .control
+set num_threads=1
 op
 .include inc/ota2_opcheck.spice
 if opfail > 0

@@ -8,6 +8,7 @@ ota2_loop: second-integrator OTA, differential loop gain in its integrator, load
 * tail_headroom_mv, Vds - Vdsat of the input pair's tail (design review R6).
 .include inc/ota2_circuit.spice
 .control
+set num_threads=1
 op
 .include inc/ota2_opcheck.spice
 if opfail > 0

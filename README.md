@@ -61,8 +61,11 @@ comes from a model.
 
 A dash: the row is set at typical alone. The model, agreement and sequencer rows have no bench
 yet (signoff/pending). OTA1's rows speak of the extracted core; these figures are the schematic's.
-The project's own rows (the offset bench's scale, the comparator's delay, offset and current, and
-each whole-circuit run's comparator decisions) are printed by `signoff run` beside them.
+The project's own rows, from the same run: the offset bench's scale on matched parts at
+X − Y = 0.01 (X + Y), 0.009999 (tt); the comparator's decision delay 0.63 / 0.99 / 0.47 ns (limit
+25 ns), systematic offset under 1 µV (limit ±10 mV; mismatch not sampled) and current 29 / 28 /
+31 µA (limit 60 µA); and each whole-circuit run's comparator decisions against the sign of its
+input, 0 wrong in every run.
 
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or

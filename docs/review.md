@@ -13,7 +13,7 @@ neither of which exists yet.
 | R3 | the fs/8 ripple on X folds into the band through the feedback | a model run (model_sndr without ripple, ripple_rise_db from the pair) | waits for the model (signoff/pending: model) |
 | R4 | transmission gates on mid-rail nodes at ss_cold | no precision switch on a mid-rail node: every path switch is an nfet_01v8_lvt at the summing nodes (0.6 V); vcm1 = 0.55·VDD; the out1 reset switch is lvt with its PMOS wells on their sources (cells/cint1.cell). startup at ss_cold: 9.9 µs (the common modes settle within 1.2 µs of rst_int falling); mod_g1 / mod_g4 at ss_cold: 0.33261 / 0.26526. Not shown yet: the reset clearing a charged C1 within the 4 reset periods at ss_cold (every run here starts with C1 uncharged) | switches handled at the schematic; the reset's clearing time is listed (signoff/pending: reset_clear) |
 | R5 | path switches at ss_cold conduct through NMOS alone | offset prints each switch's on-resistance at its node: ron_range_ohm 342..355 Ω (tt), 494..545 Ω (ss_cold, about 0.9 % of R at the res-high corner), 303..311 Ω (ff_hot); ron_fb_ohm (two repeated units) 173..176, 253..266, 152..154 Ω; σ(Ron) 2.9 / 10.9 / 1.6 Ω, under the 85 Ω budget. offset_mismatch: 20 samples at each of three corners, all within ±0.0021 (limit ±0.004) | handled |
-| R6 | OTA1's pair and tail squeezed at ss_cold | tail headroom (Vds − Vdsat) from ota1_ol: 663 mV (tt), 292 mV (ss_cold), 1053 mV (ff_hot); from ota2_loop: 320 mV (tt), 195 mV (ss_cold), 446 mV (ff_hot); each above 50 mV | handled |
+| R6 | OTA1's pair and tail squeezed at ss_cold | tail headroom (Vds − Vdsat) from ota1_ol: 668 mV (tt), 292 mV (ss_cold), 1053 mV (ff_hot); from ota2_loop: 320 mV (tt), 195 mV (ss_cold), 446 mV (ff_hot); each above 50 mV | handled |
 | R7 | integrator benches with no DC operating point | every integrator bench has a bench-only DC servo and prints its operating-point check (benches/inc/ota1_opcheck.spice, ota2_opcheck.spice, the offset bench's op_linear). With the servo removed (gsp, gsn = 0 in a copy of the project, ota1_loop at tt): three node checks and seven devices out of saturation printed, no figure, exit 1 | handled |
 | R8 | typical targets equal to the every-corner limits | at tt: ota1_ol dc_gain_db 101.6 (target 74), ota1_loop pm_deg 99.3 (62), ota1_cmloop 82.4 (52), ota2_loop 70.3 (62), ota2_cmloop 90.3 (52); ss_cold / ff_hot: ota1_ol 105.1 / 91.3 dB, ota1_loop 113.1 / 87.2°, ota1_cmloop 82.6 / 80.5°, ota2_loop 69.3 / 72.0°, ota2_cmloop 90.4 / 90.6° | handled at the schematic; extraction waits for the drawn core |
 | R9 | loose X = Y budget | offset_mismatch: 60 samples (20 at each corner), σ(err_ratio) 0.00102 (tt), 0.00105 (ss_cold), 0.00101 (ff_hot): 3.3σ ≈ 0.0035 against 0.004; unit resistor 150 µm² | handled |
