@@ -9,7 +9,7 @@ neither of which exists yet.
 | id | finding (short) | shown by | state |
 |---|---|---|---|
 | R1 | fb taken from the previous bit: 1.06 T of loop delay | tests/seq_tb.sv in `make test` (Icarus): fb in period n equals cmp sampled in period n, changes one tick (50 ns) after clk_cmp rises, each polarity sees chop 0, 1, 0, 1 ...: 22603 checks, 0 failures, 0 reset unknowns; benches/seq_smoke.sp (the sequencer in d_cosim): 67 checks, 0 failures; mod_fs at tt (X = 50, Y = 400 mV, the end of the range where the old delay went unstable): density −0.77737 against −7/9 = −0.77778 | handled; the model's delay from the RTL waits for the model |
-| R2 | output chopper after the Miller stage: Cc re-slews at each toggle | the chopper sits inside the first stage (cells/ota1.cell). `make ota1_chop` (benches/ota1_chop.sp: integrator, chop toggling, v1 = ±0.5 V, fb static): charge per toggle q_toggle_pos_fc / q_toggle_neg_fc = −0.078 / +0.077 fC at tt (1.1e-5 of a period's full-scale charge I_fs·T; a leak pole near 1.5 Hz), −0.057 / +0.054 fC at ss_cold, −0.082 / +0.081 fC at ff_hot. mod_g1 and mod_g4 densities: see R10 | handled; the figure goes into the model when it is built |
+| R2 | output chopper after the Miller stage: Cc re-slews at each toggle | the chopper sits inside the first stage (cells/ota1.cell). `make ota1_chop` (benches/ota1_chop.sp: integrator, chop toggling, v1 = ±0.5 V, fb static): charge per toggle q_toggle_pos_fc / q_toggle_neg_fc = −0.078 / +0.077 fC at tt (1.1e-5 of a period's full-scale charge I_fs·T; a leak pole near 1.5 Hz), −0.057 / +0.054 fC at ss_cold, −0.082 / +0.081 fC at ff_hot. mod_g1 and mod_g4 densities within 1.9e-3 of their ideals at every corner (0.33273 / 0.33261 / 0.33467 and 0.26478 / 0.26526 / 0.26611 at tt / ss_cold / ff_hot, whole `signoff run`) | handled; the figure goes into the model when it is built |
 | R3 | the fs/8 ripple on X folds into the band through the feedback | a model run (model_sndr without ripple, ripple_rise_db from the pair) | waits for the model (signoff/pending: model) |
 | R4 | transmission gates on mid-rail nodes at ss_cold | no precision switch on a mid-rail node: every path switch is an nfet_01v8_lvt at the summing nodes (0.6 V); vcm1 = 0.55·VDD; the out1 reset switch is lvt with its PMOS wells on their sources (cells/cint1.cell). startup at ss_cold: 9.9 µs (the common modes settle within 1.2 µs of rst_int falling); mod_g1 / mod_g4 at ss_cold: 0.33261 / 0.26526. Not shown yet: the reset clearing a charged C1 within the 4 reset periods at ss_cold (every run here starts with C1 uncharged) | switches handled at the schematic; the reset's clearing time is listed (signoff/pending: reset_clear) |
 | R5 | path switches at ss_cold conduct through NMOS alone | offset prints each switch's on-resistance at its node: ron_range_ohm 342..355 Ω (tt), 494..545 Ω (ss_cold, about 0.9 % of R at the res-high corner), 303..311 Ω (ff_hot); ron_fb_ohm (two repeated units) 173..176, 253..266, 152..154 Ω; σ(Ron) 2.9 / 10.9 / 1.6 Ω, under the 85 Ω budget. offset_mismatch: 20 samples at each of three corners, all within ±0.0021 (limit ±0.004) | handled |
