@@ -5,18 +5,8 @@ mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: densit
 * decisions against the sign of its input over the same window.
 .param xin=0.3 yin=0.15 rng=0
 .include inc/mod_circuit.spice
-.options method=gear
 .control
-set num_threads=1
-save v(bs) v(bs_strobe) v(vdd) vdd#branch v(clk_cmp) v(cmp) v(xmod.out2p) v(xmod.out2n)
-* a 5 ns step ceiling: 160 points a period (gear, 2 ns: 9.6 minutes at ss_cold for mod_g4, near
-* design review R10's 10; 5 ns: 8.5 minutes, the density within 3e-4)
-tran 5n 246u
-wrdata bits.txt v(bs) v(bs_strobe)
-meas tran vdd_end find v(vdd) at=240u
-let thr = vdd_end/2
-meas tran t_first when v(bs_strobe)=$&thr rise=33
-meas tran t_last when v(bs_strobe)=$&thr rise=288
+.include inc/mod_run.spice
 * Supply power over the measured window: VDD's current includes ibias and every cell's drivers.
 meas tran iavg avg vdd#branch from=$&t_first to=$&t_last
 let power_mw = -iavg*vdd_end*1000

@@ -45,26 +45,9 @@ csv sv 0 1
 .control
 set num_threads=1
 op
-let v1 = v(out1p) - v(out1n)
-let vcm = (v(out1p) + v(out1n))/2 - v(vcm1)
-print v1 vcm v(sv)
-if abs(v1) > 5m
-  echo "ota1_noise: the servo did not hold out1p - out1n near zero, no figure printed"
-  quit 1
-end
-if abs(vcm) > 20m
-  echo "ota1_noise: the output common mode is not at vcm1, no figure printed"
-  quit 1
-end
-let m = 0
-let opfail = 0
-foreach dev xmtail.msky130_fd_pr__pfet_01v8 xmp1.msky130_fd_pr__pfet_01v8_lvt xmp2.msky130_fd_pr__pfet_01v8_lvt xmnsp.msky130_fd_pr__nfet_01v8 xmnsn.msky130_fd_pr__nfet_01v8 xmncp.msky130_fd_pr__nfet_01v8 xmncn.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcn.msky130_fd_pr__pfet_01v8_lvt xm2p.msky130_fd_pr__nfet_01v8 xm2n.msky130_fd_pr__nfet_01v8 xmplp.msky130_fd_pr__pfet_01v8 xmpln.msky130_fd_pr__pfet_01v8
-  let m = abs(@m.xo1.{$dev}[vds]) - abs(@m.xo1.{$dev}[vdsat])
-  if m < 0
-    echo "check failed: $dev is out of saturation"
-    let opfail = opfail + 1
-  end
-end
+* the ota1 benches' operating-point check, the servo's target being v1 = 0
+let v1set_c = 0
+.include inc/ota1_opcheck.spice
 if opfail > 0
   echo "ota1_noise: operating point not linear, no figure printed"
   quit 1

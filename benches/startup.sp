@@ -5,7 +5,6 @@ startup: whole circuit from a supply ramp with no initial conditions
 * 10 mV of their final values (the mean over 36..40 us), each taken as its mean over a clock period.
 .param xin=0.3 yin=0.15 rng=0
 .include inc/mod_circuit.spice
-.options method=gear
 .control
 set num_threads=1
 save v(vdd) v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
@@ -15,7 +14,8 @@ let thr = 0.9*vdd_end
 meas tran t90 when v(vdd)=$&thr rise=1
 * a uniform 2 ns grid, so that a window's mean is the mean of its points
 linearize v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
-let i1 = floor(36u/2n)
+let dt = time[1] - time[0]
+let i1 = floor(36u/dt)
 let i2 = length(time) - 1
 let cm1 = (v(xmod.out1p) + v(xmod.out1n))/2
 let cm2 = (v(xmod.out2p) + v(xmod.out2n))/2
@@ -31,7 +31,8 @@ let t90 = tran1.t90
 * 10 mV away (settle_inst_us, the latest of them: a printed figure, not the row's).
 let t_settle = t90
 let t_inst = t90
-let np = floor(length(time)/400)
+let nper = floor(800n/dt + 0.5)
+let np = floor(length(time)/nper)
 foreach sig vb vr1 vr2 cm1 cm2
   let fin = mean({$sig}[i1,i2])
   let late = (abs({$sig} - fin) gt 0.01)*time
@@ -41,8 +42,8 @@ foreach sig vb vr1 vr2 cm1 cm2
   let k = 0
   let tp = 0
   while k < np
-    let ka = k*400
-    let kb = ka + 399
+    let ka = k*nper
+    let kb = ka + nper - 1
     let pm = mean({$sig}[ka,kb])
     if abs(pm - fin) > 0.01
       let tp = (k + 1)*800n

@@ -32,6 +32,8 @@ crst rst_n 0 0.2p
 * sub-millivolt input (benches/comp.sp runs chgtol=1e-17, trtol=1) made this run take over 14
 * minutes on one thread even with trtol=3 (mod_g1, tt), past the 10 minutes of design review R10;
 * the decks check instead what the comparator decided (inc/mod_decisions.spice).
+* Gear integration: no trapezoidal ringing on the switching edges.
+.options method=gear
 
 xmod xp xn yp yn rng ibias clk_cmp fb chop rst_int cmp vdd 0 modulator
 xseq clk20 rst_n cmp clk_cmp fb chop rst_int bs bs_strobe seq_dcosim
