@@ -13,21 +13,15 @@ SCH     := $(CELLS:%=cells/%.sch)
 NETS    := $(CELLS:%=build/cells/%.spice)
 CONFIG  := signoff/cascaderatio.toml
 
-.PHONY: all sch netlists cosim demo test unit signoff ota1_chop runtimes clean
+.PHONY: all netlists cosim demo test unit signoff ota1_chop runtimes clean
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
 all: netlists cosim
 
-# Generated schematics and symbols, committed beside their sources.
-cells/%.sch cells/%.sym &: cells/%.cell tools/schgen.py
-	$(PYTHON) tools/schgen.py $<
-
-sch: $(SCH)
-
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $< > build/cells/$*.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $< > build/cells/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/cells/$*.log"; exit 1; }
 
 netlists: $(NETS)
