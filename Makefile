@@ -17,7 +17,7 @@ CONFIG  := signoff/cascaderatio.toml
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
-all: netlists cosim
+all: netlists cosim layout
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
@@ -32,7 +32,7 @@ netlists: $(NETS)
 cosim: build/seq_cosim.so
 
 build/seq_cosim.so: rtl/seq.sv rtl/seq_cosim.v
-	@mkdir -p build && rm -rf build/seq_cosim_obj_dir
+	@mkdir -p build && rm -rf build/seq_cosim_obj_dir $@
 	cd build && ngspice vlnggen ../rtl/seq.sv ../rtl/seq_cosim.v > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen built no library; see build/vlnggen.log"; exit 1; }
 
@@ -64,3 +64,22 @@ demo: all
 # the swapped input capacitance near X = Y (issue case 2), at each corner. Recorded in docs/review.md.
 ota1_chop: all
 	signoff sim $(CONFIG) ota1_chop --corner tt,ss_cold,ff_hot --out build/signoff/ota1_chop
+
+# ---- Drawn core ------------------------------------------------------------------------------
+# ota1's layout: Magic draws layout/ota1.tcl in batch. Magic exits 0 even when the script stops
+# on an error, so the GDS is removed first and the log is searched for errors.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout_png
+
+layout: build/layout/ota1.gds
+
+build/layout/ota1.gds: layout/ota1.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
+	@! grep -i "error" build/layout/ota1.log || { echo "Magic failed; see build/layout/ota1.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/ota1.log"; exit 1; }
+	@grep "^ota1:" build/layout/ota1.log
+
+# The layout picture in docs/, drawn by KLayout with the kit's layer colours ($PYTHON_EXE has klayout)
+layout_png: build/layout/ota1.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ota1.gds docs/ota1_layout.png

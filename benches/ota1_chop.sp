@@ -72,7 +72,10 @@ foreach f 0 1
       set bad = 1
     end
     let s = v(sv)
-    let c1 = @c.xc1.xc1a.c1[capacitance]
+    let c1 = 0
+    foreach u 1 2 3 4 5 6 7 8 9 10 11
+      let c1 = c1 + @c.xc1.xc1a{$u}.c1[capacitance]
+    end
     set p = $curplot
     setplot const
     let s$f$c = {$p}.s

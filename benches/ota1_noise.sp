@@ -13,15 +13,11 @@ ota1_noise: first-integrator OTA, input-referred noise at 100 kHz, chopper held 
 *                referred through the OTA's own gain from its differential input)
 *   vn_1k_nv     the same at 1 kHz, and vn_100_nv at 100 Hz: with the chopper static these hold
 *                every device's 1/f noise, the chopped devices' included
-*   vn_unch_100_nv  at 100 Hz, only the devices that sit outside all three choppers (the NMOS and
-*                PMOS cascodes, the second stage with its loads and nulling resistors, the CMFB's
-*                sense resistors and error amplifier), referred to the input: the part of the 1/f
-*                noise that chopping does not remove (the second review's case on unchopped loads)
 *   dc_gain_db   |A| at 10 Hz, a cross-check of ota1_ol
 * No KLU in this deck (it breaks .noise).
 vdd vdd 0 {vdd}
 iib vdd ibias 10u
-xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 bias
+xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 rst bias
 vib2 ib2 0 {vdd-0.7}
 vibc ibc 0 {vdd-0.7}
 * Inputs: 0.6 V common mode, the servo's correction sv split antisymmetrically, vin the AC source
@@ -62,18 +58,7 @@ end
 let vn_nv = inoise_spectrum[40]*1e9
 let vn_1k_nv = inoise_spectrum[20]*1e9
 let vn_100_nv = inoise_spectrum[10]*1e9
-* the OTA's gain from its differential input at 100 Hz, for the unchopped devices' referral
-let g100 = onoise_spectrum[10]/inoise_spectrum[10]
 let dc_gain_db = db(onoise_spectrum[0]/inoise_spectrum[0])
-* devices outside all three choppers (output noise densities, V/rtHz, summed in power)
-let s = 0
-foreach dev xmncp.msky130_fd_pr__nfet_01v8 xmncn.msky130_fd_pr__nfet_01v8 xmpcp.msky130_fd_pr__pfet_01v8_lvt xmpcn.msky130_fd_pr__pfet_01v8_lvt xm2p.msky130_fd_pr__nfet_01v8 xm2n.msky130_fd_pr__nfet_01v8 xmplp.msky130_fd_pr__pfet_01v8 xmpln.msky130_fd_pr__pfet_01v8 xme1.msky130_fd_pr__nfet_01v8_lvt xme2.msky130_fd_pr__nfet_01v8_lvt xmet.msky130_fd_pr__nfet_01v8 xmpd1.msky130_fd_pr__pfet_01v8 xmpd2.msky130_fd_pr__pfet_01v8
-  let s = s + onoise.m.xo1.{$dev}[10]^2
-end
-foreach res xrzp xrzn xrsp xrsn
-  let s = s + onoise_r.xo1.{$res}.rbody[10]^2 + onoise_r.xo1.{$res}.rhead[10]^2
-end
-let vn_unch_100_nv = sqrt(s)/g100*1e9
-print vn_nv vn_1k_nv vn_100_nv vn_unch_100_nv dc_gain_db
+print vn_nv vn_1k_nv vn_100_nv dc_gain_db
 .endc
 .end

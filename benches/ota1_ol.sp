@@ -7,18 +7,24 @@ ota1_ol: first-integrator OTA, open-loop differential gain in its integrator, wi
 * diode's 10 uA included) and tail_headroom_mv (Vds - Vdsat of the pair's tail, design review R6).
 .param v1set=0 chs=0
 .include inc/ota1_circuit.spice
+
+* Tail replica, bench only: the tail's own device, gate and source on ota1's, drain held at the
+* pair's source node cs, so that its Vdsat can be read (ota1's own devices are renumbered once
+* it is extracted)
+ecsrep csrep 0 xo1.cs 0 1
+xtailrep csrep ib1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=96 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
 op
 print v(xo1.cs) v(xo1.fp) v(xo1.sp) v(xo1.ap) v(xo1.tp) v(xo1.up) v(xo1.ncas) v(xo1.pcas) v(xo1.cmc) v(xo1.cms) v(vcm1) v(out1p) v(out1n) v(vgp) v(vgn) v(xo1.et) v(xo1.nb) v(ib1)
-print @m.xo1.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xo1.xm2p.msky130_fd_pr__nfet_01v8[gm] @m.xo1.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xo1.xmptcp.msky130_fd_pr__pfet_01v8[id] @m.xo1.xmnsp.msky130_fd_pr__nfet_01v8[id] @m.xo1.xm2p.msky130_fd_pr__nfet_01v8[id]
 .include inc/ota1_opcheck.spice
 if opfail > 0
   echo "ota1_ol: operating point not linear, no figure printed"
   quit 1
 end
 let idd_ua = i(vmo1)*1e6
-let tail_headroom_mv = (abs(@m.xo1.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo1.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let tail_headroom_mv = (abs(@m.xtailrep.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtailrep.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
 alter @vzp[acmag] = 0.5
 alter @vzn[acmag] = 0.5
 ac dec 20 1 1g
