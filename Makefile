@@ -17,7 +17,7 @@ CONFIG  := signoff/cascaderatio.toml
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
-all: netlists cosim layout
+all: netlists cosim extract
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
@@ -79,6 +79,15 @@ build/layout/ota1.gds: layout/ota1.tcl
 	@! grep -i "error" build/layout/ota1.log || { echo "Magic failed; see build/layout/ota1.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/ota1.log"; exit 1; }
 	@grep "^ota1:" build/layout/ota1.log
+
+# Magic's extraction by signoff, then each device's parallel fingers merged into one again
+.PHONY: extract
+extract: build/extracted/ota1_fingers.spice
+
+build/extracted/ota1_fingers.spice: build/layout/ota1.gds build/cells/ota1.spice tools/mergefingers.py
+	@rm -f $@
+	signoff extract layout/extract.toml ota1
+	$(PYTHON) tools/mergefingers.py build/extracted/ota1.spice $@
 
 # The layout picture in docs/, drawn by KLayout with the kit's layer colours ($PYTHON_EXE has klayout)
 layout_png: build/layout/ota1.gds
