@@ -63,7 +63,7 @@ demo: all
 # Design review R2: OTA1's charge disturbed per chop toggle at v1 = +-0.5 V, and the charge of
 # the swapped input capacitance near X = Y (issue case 2), at each corner. Recorded in docs/review.md.
 ota1_chop: all
-	signoff sim $(CONFIG) ota1_chop --corner tt,ss_cold,ff_hot --out build/signoff/ota1_chop
+	signoff sim benches/review.toml ota1_chop --corner tt,ss_cold,ff_hot --out build/signoff/ota1_chop
 
 # ---- Drawn core ------------------------------------------------------------------------------
 # ota1's layout: Magic draws layout/ota1.tcl in batch. Magic exits 0 even when the script stops

@@ -23,7 +23,7 @@ comp: the comparator's decision delay at 1 mV, its offset from slow ramps, and i
 vdd vdd 0 {vdd}
 vmc vdd vddc 0
 iib vdd ibias 10u
-xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 bias
+xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 0 bias
 vib1 ib1 0 {vdd-0.7}
 vib2 ib2 0 {vdd-0.7}
 * differential input vd (volts) as a PWL of the periods above

@@ -1,29 +1,18 @@
-seq_smoke: the sequencer through d_cosim and its bridges (benches/inc/seq.spice), 20 periods
-* Run from the project root after `make cosim`:   ngspice -b benches/seq_smoke.sp
-* Exits 0 only when every check passes; prints each figure as "name = number".
-*
-* signoff replaces $ROOT in the benches it runs; plain ngspice does not, so the control section
-* copies benches/inc/seq.spice to build/seq_smoke/ with $ROOT set to the working directory and
-* builds the circuit line by line (circbyline). A d_cosim library that fails to load is only a
-* warning in ngspice: its outputs then stay at 0, which the checks below catch.
-*
-* Timing: clk20 rises (mid-swing) at 25.5 ns + k*50 ns. rst_n rises at 1 us; the synchroniser
-* releases at the 22nd clk20 edge (1075.5 ns); tick 0 of period 0 is the 23rd (1125.5 ns).
-* Periods 0..3 are reset periods; rst_int falls at tick 1 of period 4 with the first bit.
-* cmp changes at tick 8 of the period before (725 ns + n*800 ns), well away from the sample at
-* tick 1. It is 1 in reset periods 1..3 (fb and chop must stay 0) and then, for periods 4..19,
-* 1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1: a run where fb <= bs (the previous bit) would differ.
-* Edge times carry up to a few tenths of a ns of time-step jitter (a bridge sees a crossing at the
-* next analog time point), so time checks allow 1 ns (0.02 tick).
-* Also writes build/seq_smoke/bits.txt (wrdata v(bs) v(bs_strobe)), the format tools/density.py reads.
+seq_smoke: sequencer through d_cosim and its bridges, 20 periods
 
 .control
 set num_threads = 1
 set vdd = 1.8
 let vh = 0.9
+
+* Copy the bridges with $ROOT set, because plain ngspice does not replace it as signoff does
 set root = "`pwd`"
 shell sh -c "mkdir -p build/seq_smoke && sed -e 's,[$]ROOT,$root,g' benches/inc/seq.spice 1>build/seq_smoke/seq.spice"
 
+* Build the circuit. clk20 rises at 25.5 ns + k 50 ns and rst_n at 1 us, so tick 0 of period 0 is
+* the 23rd clk20 edge (1125.5 ns). cmp changes at tick 8 of the period before, away from the
+* sample at tick 1: 1 in reset periods 1..3, then 1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1, which fb <= bs
+* would not follow.
 circbyline seq_smoke circuit
 circbyline .param vdd=$vdd
 circbyline .include build/seq_smoke/seq.spice
@@ -32,17 +21,21 @@ circbyline rclk clk_s clk20 50
 circbyline vrst rst_s 0 PWL(0 0 1u 0 1.001u {vdd})
 circbyline rrst rst_s rst_n 50
 circbyline vcmp cmp 0 PWL(0 0 1525n 0 1526n {vdd} 5525n {vdd} 5526n 0 6325n 0 6326n {vdd} 7125n {vdd} 7126n 0 9525n 0 9526n {vdd} 11925n {vdd} 11926n 0 13525n 0 13526n {vdd} 14325n {vdd} 14326n 0 15125n 0 15126n {vdd})
-circbyline xseq clk20 rst_n cmp clk_cmp fb chop rst_int bs bs_strobe seq_dcosim
-circbyline .save v(clk20) v(cmp) v(clk_cmp) v(fb) v(chop) v(rst_int) v(bs) v(bs_strobe)
+circbyline xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
+circbyline .save v(clk20) v(cmp) v(clk_cmp) v(fb) v(fb_n) v(chop) v(rst_int) v(bs) v(bs_strobe)
 circbyline .end
 
+* Run and keep the bitstream in the format of tools/density.py
 tran 0.2n 17.2u
 wrdata build/seq_smoke/bits.txt v(bs) v(bs_strobe)
+
+* Check with 1 ns of slack on times, since a bridge sees a crossing at the next time point. A
+* library that fails to load is only a warning: its outputs then stay at 0, which fails below.
 
 let checks = 0
 let failures = 0
 
-* --- clk_cmp: period, high time, first rise (tick 0 of period 0) --------------------------------
+* Check clk_cmp's period, high time and first rise
 let cc1 = -1
 let cc2 = -1
 let ccf = -1
@@ -72,7 +65,7 @@ if clk_cmp_first_rise_ns < 1125.5 | clk_cmp_first_rise_ns > 1127
   echo seq_smoke: FAIL first clk_cmp rise is not the 23rd clk20 edge
 end
 
-* --- rst_int, bs_strobe: which end of each vector is which (clk_cmp runs in reset, the strobe not)
+* Check the ends of the vectors: rst_int falls at tick 1 of period 4, the strobe a tick later
 let rf = -1
 let sf = -1
 meas tran rf when v(rst_int)=$&vh fall=1
@@ -94,17 +87,18 @@ if abs(first_strobe_after_rst_int_ns - 50) > 1
   echo seq_smoke: FAIL first strobe is not one tick after rst_int falls
 end
 
-* --- reset periods 0..3: fb = chop = bs = 0, rst_int = 1, no strobe (sampled at tick 12) --------
+* Check reset periods 0..3 at tick 12: fb = chop = bs = 0, fb_n = 1, rst_int = 1, no strobe
 let reset_errors = 0
 let n = 0
 while n < 4
   let t = cc1 + n*800n + 600n
   meas tran xfb find v(fb) at=$&t
+  meas tran xfn find v(fb_n) at=$&t
   meas tran xch find v(chop) at=$&t
   meas tran xbs find v(bs) at=$&t
   meas tran xri find v(rst_int) at=$&t
   meas tran xst find v(bs_strobe) at=$&t
-  if xfb > vh | xch > vh | xbs > vh | xri < vh | xst > vh
+  if xfb > vh | xfn < vh | xch > vh | xbs > vh | xri < vh | xst > vh
     let reset_errors = reset_errors + 1
   end
   let checks = checks + 1
@@ -113,8 +107,11 @@ end
 print reset_errors
 let failures = failures + reset_errors
 
-* --- periods 4..19: fb = cmp at this period's clk_cmp rise, one tick later; bs = fb; chop -----
+* Check periods 4..19: fb = cmp a tick after clk_cmp rises, fb_n = ~fb at the same instant,
+* bs = fb, chop by the rule
 let fb_errors = 0
+let fb_n_errors = 0
+let fb_skew_max_ps = 0
 let bs_errors = 0
 let chop_errors = 0
 let cnt0 = 0
@@ -136,6 +133,7 @@ while n < 20
   meas tran xcmp find v(cmp) at=$&tc
   let t = tc + 600n
   meas tran xfb find v(fb) at=$&t
+  meas tran xfn find v(fb_n) at=$&t
   meas tran xbs find v(bs) at=$&t
   meas tran xch find v(chop) at=$&t
   let c = 0
@@ -145,6 +143,10 @@ while n < 20
   let f = 0
   if xfb > vh
     let f = 1
+  end
+  let fn = 0
+  if xfn > vh
+    let fn = 1
   end
   let b = 0
   if xbs > vh
@@ -168,15 +170,27 @@ while n < 20
   if b <> f
     let bs_errors = bs_errors + 1
   end
+  if fn = f
+    let fb_n_errors = fb_n_errors + 1
+  end
   if h <> hexp
     let chop_errors = chop_errors + 1
   end
-  let checks = checks + 3
+  let checks = checks + 4
   * where fb changes, the change comes one tick after clk_cmp rises
   if f <> fbprev
     let fbcross = fbcross + 1
     let tf = -1
     meas tran tf when v(fb)=$&vh cross=$&fbcross
+    let tfn = -1
+    meas tran tfn when v(fb_n)=$&vh td=$&tc cross=1
+    let skew = abs(tfn - tf)/1p
+    if skew > fb_skew_max_ps
+      let fb_skew_max_ps = skew
+    end
+    if tfn < 0 | skew > 1
+      let fb_n_errors = fb_n_errors + 1
+    end
     let d = (tf - tc)/1n
     if d < fb_delay_min_ns
       let fb_delay_min_ns = d
@@ -187,15 +201,15 @@ while n < 20
     if tf < 0 | abs(d - 50) > 1
       let fb_errors = fb_errors + 1
     end
-    let checks = checks + 1
+    let checks = checks + 2
   end
   let fbprev = f
   let n = n + 1
 end
-print fb_errors bs_errors chop_errors fb_delay_min_ns fb_delay_max_ns
-let failures = failures + fb_errors + bs_errors + chop_errors
+print fb_errors fb_n_errors bs_errors chop_errors fb_delay_min_ns fb_delay_max_ns fb_skew_max_ps
+let failures = failures + fb_errors + fb_n_errors + bs_errors + chop_errors
 
-* --- one strobe a measured period: periods 4..19 ------------------------------------------------
+* Count one strobe a measured period
 let strobes = 0
 let s = -1
 let j = 1

@@ -36,5 +36,8 @@ T {vcm1} 95 104 0 1 0.2 0.2 {}
 B 5 117.5 127.5 122.5 132.5 {name=vcm2 dir=out}
 L 7 120 130 100 130 {}
 T {vcm2} 95 124 0 1 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=rst_int dir=in}
+L 7 -120 30 -100 30 {}
+T {rst_int} -95 24 0 0 0.2 0.2 {}
 T {@symname} 0 60.0 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -30 0 0 0.2 0.2 {hcenter=true}

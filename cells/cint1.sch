@@ -130,33 +130,23 @@ C {lab_pin.sym} 610 1260 0 1 {name=l_MI2P_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 650 1230 0 0 {name=l_MI2P_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 1260 0 0 {name=l_MI2P_B sig_type=std_logic lab=VDD}
 T {2:1} 480 1305 0 0 0.13 0.13 {}
-T {Reset switches} -1100 1580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -840 1680 0 0 {name=MROP1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -820 1710 0 0 {name=l_MROP1_D sig_type=std_logic lab=out1p}
-C {lab_pin.sym} -860 1680 0 1 {name=l_MROP1_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} -820 1650 0 0 {name=l_MROP1_S sig_type=std_logic lab=out1n}
-C {lab_pin.sym} -820 1680 0 0 {name=l_MROP1_B sig_type=std_logic lab=out1p}
-T {well on out1p; about 12 kOhm at ss_cold,
-clears C1 in well under the 4 reset periods} -990 1725 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 1680 0 0 {name=MRON W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -400 1650 0 0 {name=l_MRON_D sig_type=std_logic lab=out1p}
-C {lab_pin.sym} -440 1680 0 1 {name=l_MRON_G sig_type=std_logic lab=rstd}
-C {lab_pin.sym} -400 1710 0 0 {name=l_MRON_S sig_type=std_logic lab=out1n}
-C {lab_pin.sym} -400 1680 0 0 {name=l_MRON_B sig_type=std_logic lab=VSS}
-T {lvt: some overdrive at 0.89 V, ss, -40 C} -570 1725 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1680 0 1 {name=MROP2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1710 0 1 {name=l_MROP2_D sig_type=std_logic lab=out1n}
-C {lab_pin.sym} 20 1680 0 0 {name=l_MROP2_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} -20 1650 0 1 {name=l_MROP2_S sig_type=std_logic lab=out1p}
-C {lab_pin.sym} -20 1680 0 1 {name=l_MROP2_B sig_type=std_logic lab=out1n}
-T {well on out1n, the mirror of MROP1} -150 1725 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1680 0 0 {name=MRIN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 1650 0 0 {name=l_MRIN_D sig_type=std_logic lab=VGp}
-C {lab_pin.sym} 820 1680 0 1 {name=l_MRIN_G sig_type=std_logic lab=rstd}
-C {lab_pin.sym} 860 1710 0 0 {name=l_MRIN_S sig_type=std_logic lab=VGn}
-C {lab_pin.sym} 860 1680 0 0 {name=l_MRIN_B sig_type=std_logic lab=VSS}
-T {summing nodes at 0.6 V: the NMOS alone
-conducts at every corner} 690 1725 0 0 0.13 0.13 {}
+T {Reset switches, one across each C1} -1100 1580 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -420 1680 0 0 {name=MRA W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -400 1650 0 0 {name=l_MRA_D sig_type=std_logic lab=VGp}
+C {lab_pin.sym} -440 1680 0 1 {name=l_MRA_G sig_type=std_logic lab=rstd}
+C {lab_pin.sym} -400 1710 0 0 {name=l_MRA_S sig_type=std_logic lab=out1n}
+C {lab_pin.sym} -400 1680 0 0 {name=l_MRA_B sig_type=std_logic lab=VSS}
+T {shorts C1 so ota1 holds VGp = out1n at its
+reset common mode (0.36 VDD, near the summing
+nodes' 0.6 V), where the NMOS alone conducts;
+about 140 Ohm at ss_cold: 12 uA of sensor
+current leaves 1.7 mV on v1} -570 1725 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1680 0 1 {name=MRB W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 1650 0 1 {name=l_MRB_D sig_type=std_logic lab=VGn}
+C {lab_pin.sym} 440 1680 0 0 {name=l_MRB_G sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 400 1710 0 1 {name=l_MRB_S sig_type=std_logic lab=out1p}
+C {lab_pin.sym} 400 1680 0 1 {name=l_MRB_B sig_type=std_logic lab=VSS}
+T {the mirror of MRA, VGn to out1p} 270 1725 0 0 0.13 0.13 {}
 T {Wire loads} -1100 2000 0 0 0.4 0.4 {}
 C {capa.sym} -630 2100 0 0 {name=Cw_VGp m=1 value=100f}
 C {lab_pin.sym} -630 2070 0 0 {name=l_Cw_VGp_p sig_type=std_logic lab=VGp}

@@ -27,6 +27,9 @@ T {VGn} 95 64 0 1 0.2 0.2 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=fb dir=in}
 L 7 -120 10 -100 10 {}
 T {fb} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=fb_n dir=in}
+L 7 -120 30 -100 30 {}
+T {fb_n} -95 24 0 0 0.2 0.2 {}
 B 5 117.5 87.5 122.5 92.5 {name=VDD dir=inout}
 L 7 120 90 100 90 {}
 T {VDD} 95 84 0 1 0.2 0.2 {}

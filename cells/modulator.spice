@@ -3,11 +3,11 @@
 * schematics). The sequencer is not here: it is logic (rtl/seq.sv), and the whole-circuit benches
 * run it beside this subcircuit through d_cosim (benches/inc/seq.spice).
 * Ports: the four sensor pins, range (1 = gain four), the bias current pin, the sequencer's
-* outputs that the cells take (clk_cmp, fb, chop, rst_int), the comparator's decision cmp, supplies.
-.subckt modulator Xp Xn Yp Yn range ibias clk_cmp fb chop rst_int cmp VDD VSS
-xbias  VDD VSS ibias ib1 ib2 ibc vcm1 vcm2 bias
+* outputs that the cells take (clk_cmp, fb, fb_n, chop, rst_int), the comparator's decision cmp, supplies.
+.subckt modulator Xp Xn Yp Yn range ibias clk_cmp fb fb_n chop rst_int cmp VDD VSS
+xbias  VDD VSS ibias ib1 ib2 ibc vcm1 vcm2 rst_int bias
 xin    Xp Xn Yp Yn VGp VGn A B range VDD VSS innet
-xfb    A B VGp VGn fb VDD VSS fbsw
+xfb    A B VGp VGn fb fb_n VDD VSS fbsw
 xota1  VGp VGn out1p out1n chop vcm1 ib1 VDD VSS ota1
 xc1    VGp VGn out1p out1n rst_int VDD VSS cint1
 xrc2   out1p out1n VG2p VG2n out2p out2n rst_int VDD VSS rcint2

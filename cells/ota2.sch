@@ -15,20 +15,20 @@ C {iopin.sym} -1600 -80 0 0 {name=p6 lab=ib2}
 C {iopin.sym} -1600 -40 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -1600 0 0 0 {name=p8 lab=VSS}
 T {Bias} -1100 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -630 -100 0 0 {name=MPD W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -630 -100 0 0 {name=MPD W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -610 -70 0 0 {name=l_MPD_D sig_type=std_logic lab=ib2}
 C {lab_pin.sym} -650 -100 0 1 {name=l_MPD_G sig_type=std_logic lab=ib2}
 C {lab_pin.sym} -610 -130 0 0 {name=l_MPD_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -610 -100 0 0 {name=l_MPD_B sig_type=std_logic lab=VDD}
-T {the PMOS diode: 10 uA at 1.25 uA/um, Vov about
-0.2 V; L = 1 um for matching and ro} -780 -55 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} -210 -100 0 0 {name=MPB1 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {the PMOS diode: 10 uA, Vov about 0.2 V; L = 2
+um like every PMOS copy of it, for matching} -780 -55 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} -210 -100 0 0 {name=MPB1 W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -190 -70 0 0 {name=l_MPB1_D sig_type=std_logic lab=nb}
 C {lab_pin.sym} -230 -100 0 1 {name=l_MPB1_G sig_type=std_logic lab=ib2}
 C {lab_pin.sym} -190 -130 0 0 {name=l_MPB1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -190 -100 0 0 {name=l_MPB1_B sig_type=std_logic lab=VDD}
 T {1:1 copy, 10 uA into the NMOS diode} -360 -55 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} 210 -100 0 0 {name=MPB2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 210 -100 0 0 {name=MPB2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 230 -70 0 0 {name=l_MPB2_D sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 190 -100 0 1 {name=l_MPB2_G sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 230 -130 0 0 {name=l_MPB2_S sig_type=std_logic lab=VDD}
@@ -65,25 +65,28 @@ C {lab_pin.sym} 440 160 0 0 {name=l_MNB2_B sig_type=std_logic lab=VSS}
 T {half copy, 5 uA out of the PMOS cascode bias
 diode} 270 205 0 0 0.13 0.13 {}
 T {PMOS top sources and cascodes} -1100 480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -840 580 0 0 {name=MPTP W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -840 580 0 0 {name=MPTP W=32 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 610 0 0 {name=l_MPTP_D sig_type=std_logic lab=fp}
 C {lab_pin.sym} -860 580 0 1 {name=l_MPTP_G sig_type=std_logic lab=ib2}
 C {lab_pin.sym} -820 550 0 0 {name=l_MPTP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -820 580 0 0 {name=l_MPTP_B sig_type=std_logic lab=VDD}
-T {fixed top source, 20 uA (2x the diode)} -990 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} -420 580 0 0 {name=MPCP W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fixed top source, 20 uA (2x the diode); L = 2
+um like the diode it copies, 64 um2 so that
+its mismatch adds little to the input offset} -990 625 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} -420 580 0 0 {name=MPCP W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -400 610 0 0 {name=l_MPCP_D sig_type=std_logic lab=fp}
 C {lab_pin.sym} -440 580 0 1 {name=l_MPCP_G sig_type=std_logic lab=pcm}
 C {lab_pin.sym} -400 550 0 0 {name=l_MPCP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -400 580 0 0 {name=l_MPCP_B sig_type=std_logic lab=VDD}
-T {CMFB share of the top source, 10 uA at balance} -570 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 580 0 1 {name=MPCN W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {CMFB share of the top source, 10 uA at
+balance; 32 um2 for matching} -570 625 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 580 0 1 {name=MPCN W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 610 0 1 {name=l_MPCN_D sig_type=std_logic lab=fn}
 C {lab_pin.sym} 440 580 0 0 {name=l_MPCN_G sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 400 550 0 1 {name=l_MPCN_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 580 0 1 {name=l_MPCN_B sig_type=std_logic lab=VDD}
 T {CMFB share, the other side} 270 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 580 0 1 {name=MPTN W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 580 0 1 {name=MPTN W=32 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 610 0 1 {name=l_MPTN_D sig_type=std_logic lab=fn}
 C {lab_pin.sym} 860 580 0 0 {name=l_MPTN_G sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 820 550 0 1 {name=l_MPTN_S sig_type=std_logic lab=VDD}
@@ -110,7 +113,10 @@ C {lab_pin.sym} -440 1260 0 1 {name=l_M1_G sig_type=std_logic lab=VG2p}
 C {lab_pin.sym} -400 1290 0 0 {name=l_M1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} -400 1260 0 0 {name=l_M1_B sig_type=std_logic lab=VSS}
 T {lvt pair near weak inversion: low Vgs keeps
-the tail out of triode at 0.89 V} -570 1305 0 0 0.13 0.13 {}
+the tail out of triode at 0.89 V; kept small,
+because its gate capacitance against the 67
+kOhm of R2 and Rz2 makes a pole near the loop
+crossover} -570 1305 0 0 0.13 0.13 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1260 0 0 {name=MT W=80 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l_MT_D sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 1260 0 1 {name=l_MT_G sig_type=std_logic lab=nb}
@@ -170,14 +176,14 @@ C {lab_pin.sym} 840 2330 0 0 {name=l_RCMN_P sig_type=std_logic lab=out2n}
 C {lab_pin.sym} 840 2390 0 0 {name=l_RCMN_M sig_type=std_logic lab=cms}
 C {lab_pin.sym} 860 2360 0 0 {name=l_RCMN_B sig_type=std_logic lab=VSS}
 T {the other sense resistor} 690 2405 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} -210 2620 0 0 {name=MPCD W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -210 2620 0 0 {name=MPCD W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -190 2650 0 0 {name=l_MPCD_D sig_type=std_logic lab=pcmd}
 C {lab_pin.sym} -230 2620 0 1 {name=l_MPCD_G sig_type=std_logic lab=pcmd}
 C {lab_pin.sym} -190 2590 0 0 {name=l_MPCD_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -190 2620 0 0 {name=l_MPCD_B sig_type=std_logic lab=VDD}
 T {diode load matching MPCM, keeps the pair's
 drains alike} -360 2665 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} 210 2620 0 0 {name=MPCM W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 210 2620 0 0 {name=MPCM W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 230 2650 0 0 {name=l_MPCM_D sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 190 2620 0 1 {name=l_MPCM_G sig_type=std_logic lab=pcm}
 C {lab_pin.sym} 230 2590 0 0 {name=l_MPCM_S sig_type=std_logic lab=VDD}

@@ -140,65 +140,57 @@ C {lab_pin.sym} 610 1680 0 1 {name=l_MI2P_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 650 1650 0 0 {name=l_MI2P_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 650 1680 0 0 {name=l_MI2P_B sig_type=std_logic lab=VDD}
 T {2:1} 480 1725 0 0 0.13 0.13 {}
-T {Reset switches: out2, midpoints, VG2} -1100 2000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2100 0 0 {name=MROP1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -400 2130 0 0 {name=l_MROP1_D sig_type=std_logic lab=out2p}
-C {lab_pin.sym} -440 2100 0 1 {name=l_MROP1_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} -400 2070 0 0 {name=l_MROP1_S sig_type=std_logic lab=out2n}
-C {lab_pin.sym} -400 2100 0 0 {name=l_MROP1_B sig_type=std_logic lab=out2p}
-T {well on out2p; the PMOS carries the reset at
-ss_cold (Vsg 0.81 V)} -570 2145 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2100 0 0 {name=MRON W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 0 {name=l_MRON_D sig_type=std_logic lab=out2p}
-C {lab_pin.sym} -20 2100 0 1 {name=l_MRON_G sig_type=std_logic lab=rstd}
-C {lab_pin.sym} 20 2130 0 0 {name=l_MRON_S sig_type=std_logic lab=out2n}
-C {lab_pin.sym} 20 2100 0 0 {name=l_MRON_B sig_type=std_logic lab=VSS}
-T {lvt: a little overdrive at 0.81 V, ss, -40 C
-(body effect leaves it weak)} -150 2145 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2100 0 1 {name=MROP2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 400 2130 0 1 {name=l_MROP2_D sig_type=std_logic lab=out2n}
-C {lab_pin.sym} 440 2100 0 0 {name=l_MROP2_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 400 2070 0 1 {name=l_MROP2_S sig_type=std_logic lab=out2p}
-C {lab_pin.sym} 400 2100 0 1 {name=l_MROP2_B sig_type=std_logic lab=out2n}
-T {well on out2n, the mirror of MROP1} 270 2145 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2360 0 0 {name=MRZP1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -400 2390 0 0 {name=l_MRZP1_D sig_type=std_logic lab=zp}
-C {lab_pin.sym} -440 2360 0 1 {name=l_MRZP1_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} -400 2330 0 0 {name=l_MRZP1_S sig_type=std_logic lab=zn}
-C {lab_pin.sym} -400 2360 0 0 {name=l_MRZP1_B sig_type=std_logic lab=zp}
-T {well on zp; Vsg 0.89 V leaves 0.24 V overdrive
-at ss_cold} -570 2405 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2360 0 0 {name=MRZN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2330 0 0 {name=l_MRZN_D sig_type=std_logic lab=zp}
-C {lab_pin.sym} -20 2360 0 1 {name=l_MRZN_G sig_type=std_logic lab=rstd}
-C {lab_pin.sym} 20 2390 0 0 {name=l_MRZN_S sig_type=std_logic lab=zn}
-C {lab_pin.sym} 20 2360 0 0 {name=l_MRZN_B sig_type=std_logic lab=VSS}
-T {lvt NMOS: conducts at tt and ff, weak at
-ss_cold} -150 2405 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2360 0 1 {name=MRZP2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 400 2390 0 1 {name=l_MRZP2_D sig_type=std_logic lab=zn}
-C {lab_pin.sym} 440 2360 0 0 {name=l_MRZP2_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 400 2330 0 1 {name=l_MRZP2_S sig_type=std_logic lab=zp}
-C {lab_pin.sym} 400 2360 0 1 {name=l_MRZP2_B sig_type=std_logic lab=zn}
-T {well on zn, the mirror of MRZP1} 270 2405 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2620 0 0 {name=MRIP1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -400 2650 0 0 {name=l_MRIP1_D sig_type=std_logic lab=VG2p}
-C {lab_pin.sym} -440 2620 0 1 {name=l_MRIP1_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} -400 2590 0 0 {name=l_MRIP1_S sig_type=std_logic lab=VG2n}
-C {lab_pin.sym} -400 2620 0 0 {name=l_MRIP1_B sig_type=std_logic lab=VG2p}
-T {well on VG2p; the PMOS conducts at ss_cold} -570 2665 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2620 0 0 {name=MRIN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2590 0 0 {name=l_MRIN_D sig_type=std_logic lab=VG2p}
-C {lab_pin.sym} -20 2620 0 1 {name=l_MRIN_G sig_type=std_logic lab=rstd}
-C {lab_pin.sym} 20 2650 0 0 {name=l_MRIN_S sig_type=std_logic lab=VG2n}
-C {lab_pin.sym} 20 2620 0 0 {name=l_MRIN_B sig_type=std_logic lab=VSS}
-T {lvt NMOS, as at the midpoints} -150 2665 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2620 0 1 {name=MRIP2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 400 2650 0 1 {name=l_MRIP2_D sig_type=std_logic lab=VG2n}
-C {lab_pin.sym} 440 2620 0 0 {name=l_MRIP2_G sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 400 2590 0 1 {name=l_MRIP2_S sig_type=std_logic lab=VG2p}
-C {lab_pin.sym} 400 2620 0 1 {name=l_MRIP2_B sig_type=std_logic lab=VG2n}
-T {well on VG2n, the mirror of MRIP1} 270 2665 0 0 0.13 0.13 {}
+T {Reset switches, one across each C2} -1100 2000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2100 0 0 {name=MRAP W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -400 2130 0 0 {name=l_MRAP_D sig_type=std_logic lab=zp}
+C {lab_pin.sym} -440 2100 0 1 {name=l_MRAP_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} -400 2070 0 0 {name=l_MRAP_S sig_type=std_logic lab=out2n}
+C {lab_pin.sym} -400 2100 0 0 {name=l_MRAP_B sig_type=std_logic lab=out2n}
+T {shorts C2 so ota2 closes its loop through
+Rz2 and R2 alone; it carries only R2's current.
+Well on out2n: Vsg 0.81 V at ss_cold leaves
+about 0.16 V, enough to clear C2 in 0.3 us} -570 2145 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2100 0 0 {name=MRAN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l_MRAN_D sig_type=std_logic lab=zp}
+C {lab_pin.sym} -20 2100 0 1 {name=l_MRAN_G sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 20 2130 0 0 {name=l_MRAN_S sig_type=std_logic lab=out2n}
+C {lab_pin.sym} 20 2100 0 0 {name=l_MRAN_B sig_type=std_logic lab=VSS}
+T {lvt NMOS beside it: conducts at tt and ff} -150 2145 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2100 0 1 {name=MRBP W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 2130 0 1 {name=l_MRBP_D sig_type=std_logic lab=zn}
+C {lab_pin.sym} 440 2100 0 0 {name=l_MRBP_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 400 2070 0 1 {name=l_MRBP_S sig_type=std_logic lab=out2p}
+C {lab_pin.sym} 400 2100 0 1 {name=l_MRBP_B sig_type=std_logic lab=out2p}
+T {the mirror of MRAP, zn to out2p} 270 2145 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2100 0 0 {name=MRBN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 2070 0 0 {name=l_MRBN_D sig_type=std_logic lab=zn}
+C {lab_pin.sym} 820 2100 0 1 {name=l_MRBN_G sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 860 2130 0 0 {name=l_MRBN_S sig_type=std_logic lab=out2p}
+C {lab_pin.sym} 860 2100 0 0 {name=l_MRBN_B sig_type=std_logic lab=VSS}
+T {the mirror of MRAN} 690 2145 0 0 0.13 0.13 {}
+T {Output short: with the C2 switches closed it holds v2 near zero} -1100 2420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2520 0 0 {name=MROP1 W=16 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -400 2550 0 0 {name=l_MROP1_D sig_type=std_logic lab=out2n}
+C {lab_pin.sym} -440 2520 0 1 {name=l_MROP1_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} -400 2490 0 0 {name=l_MROP1_S sig_type=std_logic lab=out2p}
+C {lab_pin.sym} -400 2520 0 0 {name=l_MROP1_B sig_type=std_logic lab=out2p}
+T {well on out2p. ota2 is a transconductor: across
+about 0.4 kOhm (tt) to 1.5 kOhm (ss_cold) its
+offset current leaves under a third of its
+input offset on v2, where the C2 loop alone
+leaves 1.5 times it} -570 2565 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2520 0 0 {name=MRON W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2490 0 0 {name=l_MRON_D sig_type=std_logic lab=out2p}
+C {lab_pin.sym} -20 2520 0 1 {name=l_MRON_G sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 20 2550 0 0 {name=l_MRON_S sig_type=std_logic lab=out2n}
+C {lab_pin.sym} 20 2520 0 0 {name=l_MRON_B sig_type=std_logic lab=VSS}
+T {lvt NMOS beside them: conducts at tt and ff} -150 2565 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2520 0 1 {name=MROP2 W=16 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 2550 0 1 {name=l_MROP2_D sig_type=std_logic lab=out2p}
+C {lab_pin.sym} 440 2520 0 0 {name=l_MROP2_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 400 2490 0 1 {name=l_MROP2_S sig_type=std_logic lab=out2n}
+C {lab_pin.sym} 400 2520 0 1 {name=l_MROP2_B sig_type=std_logic lab=out2n}
+T {well on out2n, the mirror of MROP1} 270 2565 0 0 0.13 0.13 {}
 T {Wire loads} -1100 2940 0 0 0.4 0.4 {}
 C {capa.sym} -630 3040 0 0 {name=Cw_VG2p m=1 value=50f}
 C {lab_pin.sym} -630 3010 0 0 {name=l_Cw_VG2p_p sig_type=std_logic lab=VG2p}

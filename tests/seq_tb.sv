@@ -1,25 +1,4 @@
-// seq_tb: self-checking test of rtl/seq.sv (design review, row R1: the loop's delay is one tick).
-//   Icarus:    iverilog -g2012 -o build/seq_tb.vvp rtl/seq.sv tests/seq_tb.sv && vvp -n build/seq_tb.vvp
-//   Or, with:  verilator --binary --timing --timescale 1ns/1ps --top-module seq_tb --Mdir build/seq_tb_vl
-//              rtl/seq.sv tests/seq_tb.sv && build/seq_tb_vl/Vseq_tb
-// Checks:
-//   - fb in period n equals the comparator's decision at clk_cmp's rising edge of period n, and
-//     changes exactly one tick (50 ns) after that edge; bs, chop and rst_int change only then too;
-//   - bs equals fb at every clk20 falling edge (mid-tick);
-//   - each feedback polarity gets the chop phases 0, 1, 0, 1, ... from reset;
-//   - clk_cmp: rises on a clk20 edge, 800 ns period, 400 ns high;
-//   - reset: asserts at once (no clock edge needed); clk_cmp starts at the first clk20 edge after
-//     the two-flop synchroniser lets go (the second edge after rst_n rises); rst_int stays high
-//     for 4 whole periods after that and falls at tick 1 of the fifth, with the first bit;
-//     fb = chop = bs = 0 and no strobe while rst_int is high;
-//   - bs_strobe rises at tick 2 of each period after rst_int falls, once a period, with bs
-//     already the period's bit, and falls at tick 10;
-//   - no output is X or Z after reset.
-// The comparator model: its decision (a fixed-seed pseudo-random bit) appears on cmp 5 ns after
-// clk_cmp rises and holds until clk_cmp falls; while clk_cmp is low cmp shows junk (another
-// random bit), so sampling at any tick but 1 of the high phase, or feeding back last period's
-// bit (fb <= bs), is caught. Prints checks, failures and reset_unknowns as "name = number";
-// exits non-zero on any failure or on zero checks.
+// Sequencer test
 
 `timescale 1ns / 1ps
 
@@ -31,11 +10,11 @@ module seq_tb;
     logic clk20 = 1'b0;
     logic rst_n = 1'b1;
     logic cmp = 1'b0;
-    wire  clk_cmp, fb, chop, rst_int, bs, bs_strobe;
+    wire  clk_cmp, fb, fb_n, chop, rst_int, bs, bs_strobe;
 
     seq dut (
         .clk20(clk20), .rst_n(rst_n), .cmp(cmp),
-        .clk_cmp(clk_cmp), .fb(fb), .chop(chop), .rst_int(rst_int), .bs(bs), .bs_strobe(bs_strobe)
+        .clk_cmp(clk_cmp), .fb(fb), .fb_n(fb_n), .chop(chop), .rst_int(rst_int), .bs(bs), .bs_strobe(bs_strobe)
     );
 
     always #(TCLK / 2) clk20 = ~clk20;        // rising edges at 25 ns + k * 50 ns
@@ -53,7 +32,7 @@ module seq_tb;
         end
     endtask
 
-    // ---- pseudo-random bits (32-bit xorshift, fixed seed) --------------------------------------
+    // Draw pseudo-random bits (32-bit xorshift, fixed seed)
     logic [31:0] rng = 32'h1D87_2B41;
     function automatic bit next_bit();
         rng ^= rng << 13;
@@ -62,7 +41,8 @@ module seq_tb;
         return rng[7];
     endfunction
 
-    // ---- comparator model and per-period record ----------------------------------------------------
+    // Model the comparator and check each period. The decision is on cmp 5 ns after clk_cmp rises
+    // and junk while clk_cmp is low, so a sample at another tick, or fb <= bs, is caught.
     bit      decision = 0;        // decision of the current period
     realtime t_rise = -1.0e9;     // last clk_cmp rising edge
     int      strobes_in_period = 0;
@@ -104,8 +84,8 @@ module seq_tb;
         cmp <= #3 next_bit();                 // junk while the comparator is reset
     end
 
-    // ---- every change of fb, bs, chop, rst_int: one tick after clk_cmp rose -----------------------
-    always @(fb or bs or chop) begin
+    // Check that fb, fb_n, bs, chop and rst_int change only at tick 1
+    always @(fb or fb_n or bs or chop) begin
         if (rst_n && $realtime > 0)
             check($realtime - t_rise == TCLK, "fb, bs, chop change only at tick 1");
     end
@@ -132,21 +112,22 @@ module seq_tb;
             check($realtime - t_rise == 10 * TCLK, "bs_strobe falls at tick 10");
     end
 
-    // ---- bs = fb and no X/Z, at each clk20 falling edge (mid-tick) ----------------------------
+    // Check bs = fb, fb_n = ~fb and no X or Z at each clk20 falling edge
     bit started = 0;
     bit unknown;
     int reset_unknowns = 0;                   // clk20 edges with an output X or Z after reset
     always @(negedge clk20) begin
         if (started) begin
             // (XOR-reduction: Icarus 13's $isunknown of a concatenation reads 1 for known bits)
-            unknown = (^{clk_cmp, fb, chop, rst_int, bs, bs_strobe}) === 1'bx;
+            unknown = (^{clk_cmp, fb, fb_n, chop, rst_int, bs, bs_strobe}) === 1'bx;
             if (unknown) reset_unknowns++;
             check(!unknown, "no output X or Z");
             check(bs === fb, "bs equals fb");
+            check(fb_n === ~fb, "fb_n is the complement of fb");
         end
     end
 
-    // ---- reset: release timing -------------------------------------------------------------------
+    // Check the reset release
     // From rst_n's rise: edge 1 and 2 fill the synchroniser, edge 3 is tick 0 of period 0 (clk_cmp
     // rises), and rst_int falls at tick 1 of period 4: edge 3 + 4 * 16 + 1 = 68.
     task automatic release_and_check_reset();
@@ -173,7 +154,7 @@ module seq_tb;
         expect_chop[0] = 0;
         expect_chop[1] = 0;
         #1;
-        check(rst_int === 1'b1 && fb === 1'b0 && chop === 1'b0 && bs === 1'b0 &&
+        check(rst_int === 1'b1 && fb === 1'b0 && fb_n === 1'b1 && chop === 1'b0 && bs === 1'b0 &&
               bs_strobe === 1'b0 && clk_cmp === 1'b0, "reset asserts at once, with no clock edge");
         t_rise = -1.0e9;
     endtask

@@ -1,12 +1,4 @@
-"""Tests of tools/density.py (run from the project root: python3 -m pytest tests/test_density.py).
-
-Synthetic bitstreams are written as ngspice's `wrdata FILE v(bs) v(bs_strobe)` writes them
-(t v(bs) t v(bs_strobe), one line a time point) into tests/cases/density_gen_*.txt, with the
-sequencer's timing: a period of 800 ns, bs changing at tick 1 (50 ns), bs_strobe high from
-tick 2 to tick 10 (100 ns to 500 ns), 0.5 ns edges. The small broken files are kept in
-tests/cases/. One test runs benches/seq_smoke.sp (needs `make cosim`) and reads the file that
-ngspice itself wrote, so the real format is checked too.
-"""
+"""Tests of tools/density.py"""
 
 import subprocess
 import sys
@@ -27,12 +19,11 @@ EDGE = 0.5e-9
 
 
 def write_stream(name, bits, vdd=1.8, hi=None, lo=0.0, flip_at=None):
-    """Write a wrdata-format file for a list of +1/-1 bits, one bit a period.
+    """Write bits as ngspice's `wrdata FILE v(bs) v(bs_strobe)` does, in the sequencer's timing.
 
-    bs goes to the bit's level at tick 1; bs_strobe is 0..vdd, high from tick 2 to tick 10.
-    hi/lo: bs levels (default vdd and 0). flip_at: a tick between the strobe's rise and its fall
-    where bs turns to the opposite level, so that the rising and the falling edge see unequal
-    values (both orders occur: +1 then low, -1 then high).
+    One bit a period of 800 ns: bs turns at tick 1, bs_strobe is high from tick 2 to tick 10.
+    hi and lo are bs's levels. flip_at is a tick inside the strobe where bs turns over, so that
+    the strobe's rising and falling edges see unequal values.
     """
     hi = vdd if hi is None else hi
     level = {1: hi, -1: lo}
@@ -64,10 +55,11 @@ def write_stream(name, bits, vdd=1.8, hi=None, lo=0.0, flip_at=None):
     return path
 
 
-def run(path, vdd="1.8"):
+def run(path, vdd="1.8", window=()):
     args = [sys.executable, str(TOOL)]
     if vdd is not None:
         args += ["--vdd", str(vdd)]
+    args += [str(a) for a in window]
     args.append(str(path))
     return subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
 
@@ -80,13 +72,13 @@ def figure(out, name):
     raise AssertionError(f"no '{name} = ' in {out!r}")
 
 
-def expected(bits):
+def expected(bits, skip=32, count=256):
     """The window's exact triangular mean, written out here apart from the tool."""
     num = Fraction(0)
     den = Fraction(0)
-    for k in range(256):
-        w = min(k + 1, 256 - k)
-        num += w * bits[32 + k]
+    for k in range(count):
+        w = min(k + 1, count - k)
+        num += w * bits[skip + k]
         den += w
     return num / den
 
@@ -221,6 +213,59 @@ def test_missing_vdd():
 
 def test_bad_vdd():
     assert_fails(run(write_stream("badvdd", repeat([1, 1, -1], 300)), vdd="-1.8"), ["--vdd"])
+
+
+# ---- a window given by --skip and --count ------------------------------------------------------------
+
+# Strobes 81..208 are +1 and 209..336 are -1: the triangle over 81..336 is symmetric, so that window
+# reads 0 exactly, one strobe early or late reads about +-0.0155, and the swapped window (--skip 256
+# --count 80, strobes 257..336) reads -1.
+RECOVERY = [1] * 208 + [-1] * 128 + [1] * 20
+
+
+def test_window_with_known_answer():
+    res = run(write_stream("recovery", RECOVERY), window=("--skip", 80, "--count", 256))
+    assert res.returncode == 0, res.stderr
+    assert expected(RECOVERY, 80, 256) == 0
+    assert figure(res.stdout, "density") == pytest.approx(0.0, abs=1e-9)
+    assert figure(res.stdout, "window_first") == 81
+    assert figure(res.stdout, "window_count") == 256
+
+
+@pytest.mark.parametrize("skip, count", [(79, 256), (81, 256), (256, 80)])
+def test_window_off_by_one_or_swapped_reads_otherwise(skip, count):
+    res = run(write_stream(f"recovery_{skip}_{count}", RECOVERY), window=("--skip", skip, "--count", count))
+    assert res.returncode == 0, res.stderr
+    d = figure(res.stdout, "density")
+    assert d == pytest.approx(float(expected(RECOVERY, skip, count)), abs=1e-6)
+    assert abs(d) > 0.015
+
+
+def test_short_window_weights():
+    """A 4-strobe window weighs 1, 2, 2, 1: +1 +1 -1 +1 reads (1 + 2 - 2 + 1)/6."""
+    bits = [-1] * 5 + [1, 1, -1, 1] + [-1] * 3
+    res = run(write_stream("short", bits), window=("--skip", 5, "--count", 4))
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "density") == pytest.approx(2 / 6, abs=1e-6)
+
+
+def test_window_defaults_are_33_to_288():
+    bits = repeat([1, 1, -1, -1, 1], 300)
+    plain = run(write_stream("defaults", bits))
+    given = run(write_stream("defaults", bits), window=("--skip", 32, "--count", 256))
+    assert figure(plain.stdout, "density") == figure(given.stdout, "density")
+    assert figure(plain.stdout, "window_first") == 33
+
+
+def test_window_beyond_the_record_fails():
+    assert_fails(run(write_stream("recovery_short", RECOVERY[:300]), window=("--skip", 80, "--count", 256)),
+                 ["300", "336", "81..336"])
+
+
+@pytest.mark.parametrize("window, word", [(("--skip", -1), "--skip"), (("--count", 1), "--count"),
+                                          (("--count", 0), "--count")])
+def test_bad_window_fails(window, word):
+    assert_fails(run(write_stream("badwindow", repeat([1, 1, -1], 300)), window=window), [word])
 
 
 # ---- the format ngspice really writes --------------------------------------------------------------

@@ -1,32 +1,12 @@
 #!/usr/bin/env python3
-"""Bitstream density of a modulator run: the whole-circuit benches' post script.
-
-    python3 tools/density.py --vdd VOLTS FILE
-
-FILE is what a deck writes with `wrdata FILE v(bs) v(bs_strobe)`: one line per time point,
-four numbers, "t v(bs) t v(bs_strobe)" (ngspice puts a time column before each vector).
-
-Bits: at each rising edge of bs_strobe (its crossing of VOLTS/2 upwards), the level of bs at that
-instant (interpolated between the two time points around the crossing) against VOLTS/2:
-+1 for high, -1 for low; in order of time. The sequencer raises bs_strobe only in periods after
-rst_int falls, so bit 1 is the first bit of the measured run.
-
-Density: the sinc2 (triangular) weighted mean of bits 33..288, the 256 periods that follow 32
-settling periods, with weights w_k = min(k + 1, 256 - k), k = 0..255 (sum 16512):
-
-    density = sum_k w_k * b[32 + k] / sum_k w_k
-
-Prints "density = x" and "bits = N" (N: strobes found). A missing, empty or garbled file, fewer
-than 288 strobes or a missing --vdd: a message on stderr, no density, and a non-zero exit.
-"""
+"""Bitstream density of a modulator run"""
 
 import argparse
 import math
 import sys
 
-SETTLE = 32     # settling periods left out
-WINDOW = 256    # periods in the sinc2 window
-NEEDED = SETTLE + WINDOW
+SETTLE = 32     # strobes left out before the window, by default
+WINDOW = 256    # strobes in the sinc2 window, by default
 
 
 class DensityError(Exception):
@@ -47,6 +27,8 @@ def read_wrdata(path):
         raise DensityError(f"{path}: no such file (did the deck run `wrdata {path} v(bs) v(bs_strobe)`?)")
     except (OSError, UnicodeDecodeError) as exc:
         raise DensityError(f"{path}: can't be read: {exc}")
+
+    # Check every line: ngspice writes a time column before each vector
     rows = []
     t_last = -math.inf
     for num, line in enumerate(lines, 1):
@@ -78,39 +60,59 @@ def bits_at_strobes(rows, vdd):
     bits = []
     for (t0, b0, s0), (t1, b1, s1) in zip(rows, rows[1:]):
         if s0 < thr <= s1:
-            # crossing instant by linear interpolation of the strobe, bs read at that instant
+            # Read bs at the strobe's crossing, interpolated between the two points
             f = (thr - s0) / (s1 - s0)
             bs = b0 + f * (b1 - b0)
             bits.append(1 if bs > thr else -1)
     return bits
 
 
-def density(bits):
-    """sinc2-weighted mean of bits 33..288 (1-based)."""
-    if len(bits) < NEEDED:
-        raise DensityError(f"only {len(bits)} bs_strobe rising edges; {NEEDED} needed "
-                           f"({SETTLE} settling + {WINDOW} in the window)")
-    w = weights()
-    window = bits[SETTLE:NEEDED]
+def density(bits, skip=SETTLE, count=WINDOW):
+    """sinc2-weighted mean of bits skip+1..skip+count (1-based)."""
+    last = skip + count
+    if len(bits) < last:
+        raise DensityError(f"only {len(bits)} bs_strobe rising edges; {last} needed "
+                           f"({skip} left out + {count} in the window, strobes {skip + 1}..{last})")
+    w = weights(count)
+    window = bits[skip:last]
     return sum(wk * bk for wk, bk in zip(w, window)) / sum(w)
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="sinc2-weighted bitstream density from a wrdata file")
-    ap.add_argument("--vdd", type=float, required=True, help="supply in volts; logic threshold is vdd/2")
+    ap = argparse.ArgumentParser(
+        description="sinc2-weighted density of the bits that a deck wrote with "
+                    "`wrdata FILE v(bs) v(bs_strobe)`: bs read at each rising edge of bs_strobe, "
+                    "+1 above vdd/2 and -1 below")
+    ap.add_argument("--vdd", type=float, required=True, help="supply in volts; the logic threshold is vdd/2")
+    ap.add_argument("--skip", type=int, default=SETTLE,
+                    help=f"strobes left out before the window (default {SETTLE}: the window starts at strobe {SETTLE + 1})")
+    ap.add_argument("--count", type=int, default=WINDOW,
+                    help=f"strobes in the window (default {WINDOW})")
     ap.add_argument("file", help="file written by `wrdata FILE v(bs) v(bs_strobe)`")
     args = ap.parse_args(argv)
+
+    # Check the arguments
     if not (math.isfinite(args.vdd) and args.vdd > 0):
         print(f"density.py: --vdd must be a positive number of volts, not {args.vdd}", file=sys.stderr)
         return 2
+    if args.skip < 0:
+        print(f"density.py: --skip must be 0 or more strobes, not {args.skip}", file=sys.stderr)
+        return 2
+    if args.count < 2:
+        print(f"density.py: --count must be 2 or more strobes, not {args.count}", file=sys.stderr)
+        return 2
+
+    # Read the bits and weigh the window
     try:
         bits = bits_at_strobes(read_wrdata(args.file), args.vdd)
-        d = density(bits)
+        d = density(bits, args.skip, args.count)
     except DensityError as exc:
         print(f"density.py: {exc}", file=sys.stderr)
         return 1
     print(f"density = {d:.6f}")
     print(f"bits = {len(bits)}")
+    print(f"window_first = {args.skip + 1}")
+    print(f"window_count = {args.count}")
     return 0
 
 

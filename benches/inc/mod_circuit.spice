@@ -35,8 +35,8 @@ crst rst_n 0 0.2p
 * Gear integration: no trapezoidal ringing on the switching edges.
 .options method=gear
 
-xmod xp xn yp yn rng ibias clk_cmp fb chop rst_int cmp vdd 0 modulator
-xseq clk20 rst_n cmp clk_cmp fb chop rst_int bs bs_strobe seq_dcosim
+xmod xp xn yp yn rng ibias clk_cmp fb fb_n chop rst_int cmp vdd 0 modulator
+xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
 
 .include ../../cells/modulator.spice
 .include seq.spice

@@ -1,5 +1,5 @@
 * The offset bench's analysis: DC operating points in the four (fb, chop) states.
-* Servo current into VGp - VGn in a state: is = -2 gs v1. With fb = 1 the network's feedback is
+* Servo current into VGp - VGn in a state: is = -i(vsp) + i(vsn). With fb = 1 the network's feedback is
 * -I_fs, with fb = 0 +I_fs, so I_fs is half the difference between the fb states, and the
 * imbalance (the input's X - Y current plus every error) is minus the mean of the four. The ratio
 * error is imbalance / I_fs (the density moves by that much). Each state first checks that OTA1
@@ -20,13 +20,13 @@ foreach fbv 0 1
       echo op_linear failed at fb = $fbv, chop = $chv: v1 = $&v1 V, out1 CM - vcm1 = $&cm V
       set bad = 1
     end
-    let is = -2*gs_c*v1
+    let is = -i(vsp) + i(vsn)
     set is_$fbv$chv = $&is
     if $fbv = 1
       if $chv = 0
-        let ron = (v(xin.uxp1) - v(vgp))/@m.xin.xmsxp1.msky130_fd_pr__nfet_01v8_lvt[id]
+        let ron = (v(xin.uxp1) - v(vgp))/(@m.xin.xmsxp1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xin.xpsxp1.msky130_fd_pr__pfet_01v8_lvt[id])
         set ron_range = $&ron
-        let ron = (v(a) - v(vgn))/(@m.xfb.xman1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xfb.xman2.msky130_fd_pr__nfet_01v8_lvt[id])
+        let ron = (v(a) - v(vgn))/(@m.xfb.xman1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xfb.xman2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xfb.xpan1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xfb.xpan2.msky130_fd_pr__pfet_01v8_lvt[id])
         set ron_fb = $&ron
       end
     end

@@ -19,6 +19,8 @@
 * fb and chop: the sequencer's drivers, 1 ns edges through 50 Ohm
 vfbs fbs 0 pulse({fba*vdd} {fbx*vdd} {tfb} 1n 1n {tper-1n} {2*tper})
 rfbs fbs fbv 50
+vfbns fbns 0 pulse({(1-fba)*vdd} {(1-fbx)*vdd} {tfb} 1n 1n {tper-1n} {2*tper})
+rfbns fbns fbnv 50
 vchs chs 0 pulse({cha*vdd} {chx*vdd} {tch} 1n 1n {chw-1n} {chp})
 rchs chs chv 50
 xo1 vgp vgn out1p out1n chv vcm1 ib1 vddo1 0 ota1

@@ -9,6 +9,7 @@
 *   izp, izn  antisymmetric current injection at vgp, vgn (Middlebrook's double injection).
 .include ota1_integrator.spice
 vfbs fbv 0 0
+vfbns fbnv 0 {vdd}
 vchs chv 0 {chs*vdd}
 vzp gp vgp dc 0 ac 0
 vzn vgn gn dc 0 ac 0

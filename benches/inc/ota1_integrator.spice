@@ -11,10 +11,18 @@
 * vgn in proportion to a low-passed v1 - v1set (corner 1e-12 rad/s: the servo holds the operating
 * point at DC, and its current is frozen in AC and in a short transient). Its crossover with the
 * integrator lies near 0.01 Hz, far below every figure.
+* Include the other cells: a configuration that supplies a cell drops the deck's own copy, and
+* one that holds ota1 alone (its drawn layout) keeps these
+.include ../../build/cells/bias.spice
+.include ../../build/cells/innet.spice
+.include ../../build/cells/fbsw.spice
+.include ../../build/cells/cint1.spice
+.include ../../build/cells/rcint2.spice
+
 vdd vdd 0 {vdd}
 vmo1 vdd vddo1 0
 iib vdd ibias 10u
-xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 bias
+xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 rst bias
 * ib2 and ibc (ota2's and the comparator's sinks) end on bench sources at a PMOS diode's voltage
 vib2 ib2 0 {vdd-0.7}
 vibc ibc 0 {vdd-0.7}
@@ -30,7 +38,7 @@ rsyn syn yn 1k
 vrng rng 0 0
 vrst rst 0 0
 xin xp xn yp yn vgp vgn a b rng vdd 0 innet
-xfb a b vgp vgn fbv vdd 0 fbsw
+xfb a b vgp vgn fbv fbnv vdd 0 fbsw
 xc1 vgp vgn out1p out1n rst vdd 0 cint1
 xr2 out1p out1n vg2p vg2n out2p out2n rst vdd 0 rcint2
 ev2p vg2p 0 vcm1 0 1

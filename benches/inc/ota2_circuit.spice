@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 vmo2 vdd vddo2 0
 iib vdd ibias 10u
-xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 bias
+xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 rst bias
 * ib1 (ota1's sink) ends on a bench source at the voltage of a PMOS diode
 vib1 ib1 0 {vdd-0.7}
 e1p out1p vcm1 sv 0 -0.5
