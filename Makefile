@@ -92,3 +92,21 @@ build/extracted/ota1_fingers.spice: build/layout/ota1.gds build/cells/ota1.spice
 # The layout picture in docs/, drawn by KLayout with the kit's layer colours ($PYTHON_EXE has klayout)
 layout_png: build/layout/ota1.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota1.gds docs/ota1_layout.png
+
+# ---- Crossings, outside CI -------------------------------------------------------------------
+# Each block's shortest bench once at the crossings of benches/crossings.toml, one corner at a
+# time, and mod_g1 once fast and hot at the low supply; docs/crossings.md is written from the logs.
+CROSSINGS := ff_hot_lowv ss_cold_rclow ff_hot_rchigh tt_lowv tt_highv
+CROSS_BENCHES := ota1_ol ota1_loop ota1_cmloop ota2_loop ota2_cmloop comp offset fbsw_edge reset startup
+.PHONY: crossings
+
+crossings: all
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 1 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo "signoff sim exited $$? at $$corner" | tee -a build/crossings/$$corner.log; \
+	done
+	signoff sim benches/crossings.toml mod_g1 --corner ff_hot_lowv --out build/crossings/mod_g1 \
+	  > build/crossings/mod_g1.log 2>&1; echo "signoff sim exited $$? for mod_g1" | tee -a build/crossings/mod_g1.log
+	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > docs/crossings.md

@@ -1,9 +1,7 @@
-* cascaderatio: the modulator, the hand-written level above the leaf cells. It holds no device:
-* every transistor, resistor and capacitor is in a leaf cell (cells/*.cell, drawn as xschem
-* schematics). The sequencer is not here: it is logic (rtl/seq.sv), and the whole-circuit benches
-* run it beside this subcircuit through d_cosim (benches/inc/seq.spice).
-* Ports: the four sensor pins, range (1 = gain four), the bias current pin, the sequencer's
-* outputs that the cells take (clk_cmp, fb, fb_n, chop, rst_int), the comparator's decision cmp, supplies.
+* cascaderatio modulator
+* It holds no device of its own. The sequencer is logic and runs beside it in the whole-circuit
+* benches through d_cosim (benches/inc/seq.spice).
+
 .subckt modulator Xp Xn Yp Yn range ibias clk_cmp fb fb_n chop rst_int cmp VDD VSS
 xbias  VDD VSS ibias ib1 ib2 ibc vcm1 vcm2 rst_int bias
 xin    Xp Xn Yp Yn VGp VGn A B range VDD VSS innet

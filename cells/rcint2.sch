@@ -175,10 +175,10 @@ C {lab_pin.sym} -440 2520 0 1 {name=l_MROP1_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} -400 2490 0 0 {name=l_MROP1_S sig_type=std_logic lab=out2p}
 C {lab_pin.sym} -400 2520 0 0 {name=l_MROP1_B sig_type=std_logic lab=out2p}
 T {well on out2p. ota2 is a transconductor: across
-about 0.4 kOhm (tt) to 1.5 kOhm (ss_cold) its
-offset current leaves under a third of its
-input offset on v2, where the C2 loop alone
-leaves 1.5 times it} -570 2565 0 0 0.13 0.13 {}
+0.20 kOhm (tt) to 0.56 kOhm (ss_cold) its
+offset current leaves a fraction of its input
+offset on v2, where the C2 loop alone leaves
+1.5 times it} -570 2565 0 0 0.13 0.13 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2520 0 0 {name=MRON W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2490 0 0 {name=l_MRON_D sig_type=std_logic lab=out2p}
 C {lab_pin.sym} -20 2520 0 1 {name=l_MRON_G sig_type=std_logic lab=rstd}

@@ -13,8 +13,10 @@ iib vdd ibias 10u
 xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 rst bias
 * ib1 (ota1's sink) ends on a bench source at the voltage of a PMOS diode
 vib1 ib1 0 {vdd-0.7}
-e1p out1p vcm1 sv 0 -0.5
-e1n out1n vcm1 sv 0 0.5
+* out1 stand-ins, bounded at +-0.2 V about vcm1: an unbounded servo can hold a false operating
+* point with VG2 beyond the rails, where the reset switches' junctions conduct
+b1p out1p 0 v = v(vcm1) - 0.2*tanh(v(sv)/0.4)
+b1n out1n 0 v = v(vcm1) + 0.2*tanh(v(sv)/0.4)
 gsv 0 sv out2p out2n 1u
 csv sv 0 1
 rsv sv 0 1e12

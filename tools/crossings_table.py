@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Crossings table from the logs of `make crossings`
+
+    python3 tools/crossings_table.py build/crossings ff_hot_lowv ss_cold_rclow ... > docs/crossings.md
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROW = re.compile(r"^row (\w+), ([^:]+): (.*) at (\w+)(?: sample \d+)?(?:;.*)?$")
+FIGURE = re.compile(r"^(.*?) \((.*)\)$")
+CROSSINGS = {
+    "ff_hot_lowv": "ff, 105 °C, 1.62 V",
+    "ss_cold_rclow": "ss, −40 °C, 1.62 V, res and cap low",
+    "ff_hot_rchigh": "ff, 105 °C, 1.98 V, res and cap high",
+    "tt_lowv": "tt, 27 °C, 1.62 V",
+    "tt_highv": "tt, 27 °C, 1.98 V",
+}
+
+
+class LogError(Exception):
+    pass
+
+
+def rows_of(log, corner):
+    """Each row line that signoff printed for this corner: (row, verdict, figure, limit)."""
+    found = []
+    for line in log.read_text().splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW.match(line)
+        if not match:
+            raise LogError(f"{log}: unparsed row line: {line}")
+        name, verdict, rest, where = match.groups()
+        if where != corner:
+            raise LogError(f"{log}: row {name} is at {where}, not {corner}")
+        figure = FIGURE.match(rest)
+        value, limit = (figure.group(1), figure.group(2)) if figure else (rest, "")
+        found.append((name, verdict, value, limit))
+    if not found:
+        raise LogError(f"{log}: no row was printed")
+    return found
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
+        return 2
+    folder, corners = Path(argv[0]), argv[1:]
+    table = []
+    try:
+        for corner in corners:
+            log = folder / f"{corner}.log"
+            if not log.exists():
+                raise LogError(f"no log {log}")
+            print(f"crossings_table: reading {log}", file=sys.stderr)
+            table += [(corner, *row) for row in rows_of(log, corner)]
+        extra = folder / "mod_g1.log"
+        if extra.exists():
+            print(f"crossings_table: reading {extra}", file=sys.stderr)
+            table += [(corners[0], *row) for row in rows_of(extra, corners[0])]
+    except (LogError, OSError) as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+
+    # Write the page
+    print("# Crossings\n")
+    print("Written by tools/crossings_table.py from the logs of `make crossings`, which runs each")
+    print("block's shortest bench once at the corners below (benches/crossings.toml), one sample of")
+    print("mismatch where a row has samples, and mod_g1 once at the first. Each figure and verdict is")
+    print("signoff's own line for that row. ota1 is its extracted layout; every other cell is its")
+    print("schematic.\n")
+    print("| crossing | corner |")
+    print("|---|---|")
+    for corner in corners:
+        print(f"| {corner} | {CROSSINGS.get(corner, corner)} |")
+    print("\n| row | crossing | figure | limit | verdict |")
+    print("|---|---|---|---|---|")
+    for corner, name, verdict, value, limit in sorted(table, key=lambda row: (row[1], corners.index(row[0]))):
+        print(f"| {name} | {corner} | {value} | {limit} | {verdict} |")
+    missed = [row for row in table if not row[2].startswith("met")]
+    print(f"\n{len(table)} rows, {len(missed)} not met.")
+    print(f"crossings_table: {len(table)} rows, {len(missed)} not met", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,8 +1,9 @@
 # cascaderatio: design notes
 
-Each design failure met while building the first cut of the whole circuit: what failed, its cause,
-its fix. Figures name the run that made them (bench, corner, `signoff sim` unless said) and come
-from the schematic (xschem netlists with estimated wire loads) unless said otherwise.
+Each design failure met while building the circuit: what failed, its cause, its fix. Figures name
+the run that made them (bench, corner, `signoff sim` unless said). Notes 1 to 20 come from the
+schematic (xschem netlists with estimated wire loads); from note 21 on, a figure says whether ota1
+was its schematic or its extracted layout.
 
 ## Circuits
 
@@ -103,3 +104,69 @@ from the schematic (xschem netlists with estimated wire loads) unless said other
     top: the Makefile passes the wrapper rtl/seq_cosim.v second and expects build/seq_cosim.so.
 20. **A d_cosim library that fails to load is only a warning** in ngspice; seq_smoke checks the
     sequencer's outputs toggle, so a missing library fails the run.
+
+## Feedback edges, drawable sizes, reset and the drawn core
+
+21. **Feedback edges not mirror images** (design review C1). The first cut's unchopped alternating
+    pattern moved -4.4e-4 of a period's full-scale charge per pair of fb edges at tt (ota1_chop).
+    Cause: fbsw made fb's complement with an inverter of its own, so one phase led the other by an
+    inverter delay, and its switches were NMOS only. Fix: fb_n from its own register in the
+    sequencer, two equal buffer chains in fbsw joined by a weak cross-coupled pair, transmission
+    gates in fbsw and innet. fbsw_edge (ota1 extracted): e = 1.7e-7 (tt), 7.1e-9 (ss_cold),
+    3.1e-7 (ff_hot).
+22. **A false operating point in the integrator benches.** After the reset switches moved across
+    C1, gmin stepping landed ota1 with its outputs near 0 V and the summing nodes beyond the rails
+    (vgp 2.2 V, vgn -0.47 V), held there by the bench's unbounded servo: the switch across C1 then
+    conducts through its junction. Fix: fbsw_edge starts from a .nodeset near the linear state and
+    tries other starts; the offset bench's servo is bounded at 50 uA (five times the full-scale
+    current) and its current is read from a series source, so it can't hold such a state.
+23. **A result in the const plot overwritten.** In fbsw_edge_skew, `let dvt` in a transient's plot
+    wrote into the const plot's own dvt and the bench printed e near 1e8. Fix: distinct names for
+    results kept in the const plot.
+24. **Reset left 257 / 467 / 125 mV on v1 and 46 / 46 / 37 mV on v2** (reset bench, tt / ss_cold /
+    ff_hot, schematic, first cut's cells; design review D3). Cause: shorting both sides took each
+    OTA's differential feedback away, so the sensor's current and the offset, times the gain,
+    drove the whole output current into the output switch. Fix: a switch across each C1 with vcm1
+    lowered for the reset periods, and one across each C2.
+25. **C1 shorted with vcm1 left at 0.55 VDD** left v1 at 50 and -233 mV (scratch runs, tt). Cause:
+    ota1's CMFB holds out1 at vcm1 against the summing nodes, and the common-mode current
+    (vcm1 - 0.6 V)/12.5 kOhm per side overruns ota1's 40 uA loads in gain four. Fix: vcm1 falls to
+    5/14 VDD while rst_int is high (a second divider in bias), so out1 sits near the summing nodes.
+26. **v2 after reset followed ota2's offset.** With only C2 shorted, ota2 closes its loop through Rz2
+    and R2 and v2 starts at (1 + Rz2/R2) times its offset: 12.3 mV in 7 of 20 samples at tt over
+    the 6 mV row (reset, 20 samples, ota1 extracted). Larger PMOS top sources alone moved it to
+    12.2 mV; a pair four times larger halved ota2's offset (sigma 3.07 to 1.76 mV, unity-gain
+    scratch bench) but its gate capacitance against the 67 kOhm of R2 and Rz2 took ota2's phase
+    margin from 71 to 57 degrees at tt. Fix: a short from out2p to out2n beside the C2 switches
+    (0.20 kOhm at tt, 0.56 kOhm at ss_cold); ota2 is a transconductor, so its offset current leaves
+    a fraction of its offset across it. reset, 20 samples at tt: v2 at most 1.33 mV.
+27. **A first reset figure that was mostly signal.** v1 read 20 ns after the release counted the
+    sensor's integration (about 0.6 mV/ns into C1). Fix: the line through the reads at 10 and 20 ns
+    after the release, taken back to the release.
+28. **xschem exited with code 10 while still writing a netlist.** Two new capacitors in bias sat on
+    a divider resistor's pin positions and joined its nodes. Fix: moved them.
+29. **Every whole-circuit run twice as long with ota1 extracted.** mod_g1 at tt took 19.8 minutes
+    against 8.3 on the schematic, because Magic extracts each finger as a device (242 MOSFETs for
+    the schematic's 68). Fix: the extracted netlist with each set of parallel fingers merged into
+    one device again (tools/mergefingers.py, the reduction that LVS makes too), which signoff
+    checks against the schematic: mod_g1 at tt in 9.3 minutes. Mismatch keeps its statistics, as a
+    merged device draws once for its whole area, like the schematic's.
+30. **The ota1 operating-point check failed at ss_cold** once it read node voltages (device names
+    are lost in extraction): the CMFB pair keeps 96 mV across it, under the first threshold of
+    100 mV. A device in weak inversion saturates above about 4 kT/q (80 mV at -40 C), so the check
+    now takes 80 mV.
+31. **Layout: Fp shorted to Fn.** The two rows of the pair had their drain wires at the same x,
+    overlapping on metal 2 between the Fp and Fn tracks. Fix: the bottom row shifted by one finger
+    pitch (0.79 um); both halves move together, so their centroids still coincide.
+32. **Layout: the NOR nets shorted to VDD.** The column helper tied every PMOS source to VDD, the
+    series PMOS of each NOR included. Fix: the helper takes the source strip or none.
+33. **Layout: open nets** (the logic's VDD, whose via stack sat past the rail's end; the CMFB tail
+    et, whose track used an unmirrored coordinate and had zero length on one side). Fix: longer
+    rails; the track mirrored explicitly.
+34. **Layout: DRC.** The generator staggers gate contacts on short multi-finger devices, so the PMOS
+    chopper is drawn as single fingers; unused short-gate contacts failed minimum metal area, so
+    contacts are drawn only on the strapped side; MIMs need 1.34 um from other metal 3 (capm.11),
+    which set the sense lane; LU.2 needed a tap row under the middle VSS rail; the PMOS ring moved
+    down, away from the chopper's poly contacts (licon.14).
+35. **Magic exits 0 when its script stops on an error.** `make layout` removes the GDS first and
+    fails on any error in Magic's log or a missing GDS.

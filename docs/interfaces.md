@@ -59,9 +59,10 @@ bridges in benches/inc/seq.spice, which the whole-circuit benches include beside
 ## Integrator reset
 
 While rst_int is high, one switch across each C1 (VGp to out1n, VGn to out1p) and one across each
-C2 (zp to out2n, zn to out2p) is closed. Nothing shorts one side to the other, so both OTAs keep
-their differential feedback: ota1 works as a follower, and ota2 closes its loop through Rz2 and R2.
-The sensor's current keeps flowing through the C1 switches.
+C2 (zp to out2n, zn to out2p) is closed, and a third switch shorts out2p to out2n. Nothing shorts
+the summing nodes or ota1's outputs together, so ota1 keeps its differential feedback and works as
+a follower; ota2 closes its loop through Rz2 and R2, and the out2 short loads its output. The
+sensor's current keeps flowing through the C1 switches.
 
 | node | in reset | in operation |
 |---|---|---|
@@ -72,10 +73,13 @@ The sensor's current keeps flowing through the C1 switches.
 Because both C1 switches sit at the summing nodes' level, an NMOS alone conducts at every corner.
 The C2 switches sit at mid-rail, but they carry only R2's current and need only to clear C2 within
 the 4 reset periods. After release, v1 starts from ota1's offset plus the sensor's current times
-the C1 switch's resistance (about 12 µA × 140 Ω at ss_cold). v2 starts from ota2's offset times
-(1 + Rz2/R2) plus v1·Rz2/R2, since C2 holds no charge.
+the C1 switch's resistance (about 12 µA × 140 Ω at ss_cold). ota2 is a transconductor, so across
+the out2 short (0.20 kΩ at tt, 0.56 kΩ at ss_cold, 0.14 kΩ at ff_hot) its offset leaves a fraction of itself on
+v2, where its loop through Rz2 and R2 alone would leave (1 + Rz2/R2) times it.
 
 ## Estimated wire loads
 
 Ideal capacitors named Cw_* in the cell that owns the node: summing nodes (cint1), out1 (cint1),
-VG2 and out2 (rcint2), comparator inputs (comp). They stand for routing until the layout exists.
+VG2 and out2 (rcint2), comparator inputs (comp). They stand for routing between the cells, which
+has no layout yet. ota1 is drawn, so every bench simulates its extracted layout (capacitance only)
+in place of its schematic.
