@@ -1,8 +1,4 @@
-# cascaderatio: build everything from source, run the tests and the sign-off.
-#   make          schematics and symbols from the cell sources, netlists, the sequencer's d_cosim library
-#   make demo     converts X = 300 mV, Y = 150 mV at typical and prints the density beside its ideal
-#   make test     the project's own tests, then `signoff run signoff/cascaderatio.toml`, whole
-# Longer runs, recorded in docs/: make ota1_chop (R2), make runtimes (R10).
+# cascaderatio build, tests and sign-off
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -13,7 +9,7 @@ SCH     := $(CELLS:%=cells/%.sch)
 NETS    := $(CELLS:%=build/cells/%.spice)
 CONFIG  := signoff/cascaderatio.toml
 
-.PHONY: all netlists cosim demo test unit signoff ota1_chop runtimes clean
+.PHONY: all netlists cosim demo test unit signoff ota1_chop clean
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
@@ -40,8 +36,7 @@ clean:
 	rm -rf build
 
 # ---- Tests -------------------------------------------------------------------------------------
-# unit: the project's own tests (no sign-off check among them): the sequencer's R1 test in
-# Icarus, the co-simulation smoke run in ngspice, and the density measurement's tests.
+# Run the project's own tests, none of them a sign-off check
 unit: all
 	@mkdir -p build
 	iverilog -g2012 -o build/seq_tb.vvp rtl/seq.sv tests/seq_tb.sv
@@ -49,8 +44,14 @@ unit: all
 	ngspice -b benches/seq_smoke.sp
 	$(PYTHON) -m pytest -q tests
 
+# Run both sign-off configurations side by side; the drawn core's log follows the other's.
 signoff: all
-	signoff run $(CONFIG)
+	signoff run signoff/ota1.toml > build/signoff-ota1.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$drawn; core=$$?; \
+	echo "---- signoff run signoff/ota1.toml ----"; cat build/signoff-ota1.log; \
+	echo "signoff: cascaderatio exited $$whole, ota1 exited $$core"; \
+	test $$whole -eq 0 && test $$core -eq 0
 
 test: unit signoff
 
@@ -60,8 +61,7 @@ demo: all
 	@grep -o 'density=[-0-9.e+]*' build/demo.log | head -1 | sed 's/density=//' | \
 	  awk '{ printf "density = %.5f (ideal 1/3 = 0.33333, error %+.5f)\n", $$1, $$1 - 1/3 }'
 
-# Design review R2: OTA1's charge disturbed per chop toggle at v1 = +-0.5 V, and the charge of
-# the swapped input capacitance near X = Y (issue case 2), at each corner. Recorded in docs/review.md.
+# Run OTA1's chop-charge bench (design review R2) at three corners, outside CI
 ota1_chop: all
 	signoff sim benches/review.toml ota1_chop --corner tt,ss_cold,ff_hot --out build/signoff/ota1_chop
 
@@ -94,8 +94,9 @@ layout_png: build/layout/ota1.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota1.gds docs/ota1_layout.png
 
 # ---- Crossings, outside CI -------------------------------------------------------------------
-# Each block's shortest bench once at the crossings of benches/crossings.toml, one corner at a
-# time, and mod_g1 once fast and hot at the low supply; docs/crossings.md is written from the logs.
+# Run each block's shortest bench at the crossings of benches/crossings.toml, one corner at a
+# time with two mismatch samples where a row has samples (signoff takes none or two or more), then
+# mod_g1 once fast and hot at the low supply; docs/crossings.md is written from the logs.
 CROSSINGS := ff_hot_lowv ss_cold_rclow ff_hot_rchigh tt_lowv tt_highv
 CROSS_BENCHES := ota1_ol ota1_loop ota1_cmloop ota2_loop ota2_cmloop comp offset fbsw_edge reset startup
 .PHONY: crossings
@@ -103,7 +104,7 @@ CROSS_BENCHES := ota1_ol ota1_loop ota1_cmloop ota2_loop ota2_cmloop comp offset
 crossings: all
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 1 \
+	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  echo "signoff sim exited $$? at $$corner" | tee -a build/crossings/$$corner.log; \
 	done

@@ -1,50 +1,178 @@
-cascaderatio: second review of the plan
-=======================================
+cascaderatio design review
+==========================
 
-Cases from a second reading of the plan and the specification (no simulation was behind them).
-Each case below held for the plan as it was written; each entry says, in short, what was wrong with
-the plan, what the design does now, and the run that shows it. Figures are from the schematic,
-run by ``signoff sim signoff/cascaderatio.toml BENCH --corner CORNER``.
+This table holds every finding of the design reviews: the plan's (R1 to R11), the second reading
+of the plan (S1 to S3), the review of the first cut (C1 to C7) and the review of the changed plan
+(D1 to D5). Each line gives the failing case, its severity, what the design does about it and the
+test or run that covers it.
 
-Case 1: unchopped first-stage loads
------------------------------------
+Unless a line says otherwise, figures come from the whole run ``signoff run
+signoff/cascaderatio.toml`` of commit RUNCOMMIT, with ota1 as its extracted layout (capacitance
+only, fingers merged) and every other cell as its schematic; corners are given as tt / ss_cold /
+ff_hot. Runs named ``make crossings`` are recorded in docs/crossings.md. Nothing here comes from
+the real-number model, which is not built yet.
 
-The plan put OTA1's output chopper between the pair's drains and the NMOS cascodes, so the PMOS
-top current sources (and NMOS sinks placed on the cascode side) never reversed: their 1/f noise
-and offset would stay in the band while ota1_noise, taken at 100 kHz, passed.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-Now: the NMOS sinks sit on the pair's side of the output chopper, and a PMOS chopper, switched
-with the others, sits between the top sources and their cascodes (cells/ota1.cell). What is left
-outside all three choppers is the two cascode pairs, the second stage and the CMFB. ota1_noise
-prints that part alone, referred to the input at 100 Hz (vn_unch_100_nv): 67.6 nV/rtHz with the
-plan's small NMOS cascodes, 17.1 nV/rtHz (tt), 14.2 (ss_cold) and 24.3 (ff_hot) with the final
-ones (W = 32, L = 2). At 24 nV/rtHz at 100 Hz the 1 Hz .. 1 kHz band holds about 0.64 uVrms at the
-OTA's input, 2.6 uV at X - Y, against about 3.2 uV of thermal noise: the budget's SNR stays near
-92 dB. The model, when built, takes this unchopped 1/f term from ota1_noise (listed under model
-in signoff/pending).
-
-Case 2: chop toggles tied to one feedback edge near X = Y
----------------------------------------------------------
-
-The plan's chop rule toggles, at X close to Y, always on the same feedback edge, so any charge
-that the input chopper swaps there (the OTA's input capacitance times the summing nodes' error
-just before the toggle) has one sign and acts as a dead band that no static bench sees.
-
-Now measured on the transistor OTA (benches/ota1_chop.sp, ``make ota1_chop``): fb alternating
-+ - + - with the chop following the sequencer's rule, against the same pattern unchopped. The net
-charge of the toggles per two periods, as a fraction of a period's full-scale charge, is
-dead_band = 1.5e-5 (tt), 2.4e-4 (ss_cold), -1.4e-4 (ff_hot), under the case's 6.6e-4 estimate;
-the summing nodes' error just before a toggle is 3.5 mV (tt). The unchopped pattern moves more
-(dead_band_nochop = -4.4e-4, -7.4e-4, -1.9e-4): that is the feedback switches' own timing and
-charge, not chopping. The model's sweep through X = Y, and the limits on Cp and GBW drawn from it,
-wait for the model (listed under model in signoff/pending).
-
-Case 3: the offset figure divided by the whole feedback step
-------------------------------------------------------------
-
-The plan's offset figure divided the servo's imbalance by the step between the two feedback
-states, which is twice the full-scale current: every sample read half its true ratio error.
-
-Now: the offset bench divides by half that step, (X + Y)/R (benches/inc/offset_control.spice).
-The project's own row offset_scale holds the bench to it: matched parts at X - Y = 0.01 (X + Y)
-print err_ratio = 0.009999 at tt (limit 0.009 .. 0.011; the old divisor would print 0.005).
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - fb taken from the previous bit (``fb <= bs``): 1.06 T of excess delay, an unstable loop
+     - serious
+     - At tick 1 every register takes the same sample of cmp: bs, fb, fb_n, chop
+     - tests/seq_tb.sv in ``make test``; mod_fs at tt: RUN_MODFS
+   * - R2
+     - Output chopper after the Miller stage: Cc re-slews at every chop toggle
+     - serious
+     - The output chopper sits inside the first stage, at the pair's drains; a PMOS chopper sits
+       between the top sources and their cascodes
+     - ``make ota1_chop`` (benches/review.toml): charge per toggle at v1 = ±0.5 V; mod_g1 and
+       mod_g4 densities: RUN_DENS
+   * - R3
+     - The fs/8 ripple on X folds into the band through the feedback
+     - medium
+     - model_sndr is taken without the ripple and ripple_rise_db from the pair of runs; the
+       two-tap feedback is tried on the model first
+     - the model bench, not built yet (signoff/pending: model)
+   * - R4
+     - Transmission gates on mid-rail nodes at ss_cold; a reset that may not clear C1
+     - serious
+     - No precision switch on a mid-rail node; the reset switches across C1 sit at the summing
+       nodes' level, where an NMOS alone conducts; the C2 and out2 switches are not precision
+       switches
+     - reset (every corner, 20 samples at tt): RUN_RESET; ``make crossings``
+   * - R5
+     - Path switches at ss_cold conduct through the NMOS alone
+     - serious
+     - Every path switch is the same transmission-gate unit at the summing nodes, sized on its NMOS
+       half; the crossing switch is two repeated units
+     - offset prints each switch's resistance: RUN_RON
+   * - R6
+     - OTA1's pair and tail squeezed at ss_cold
+     - serious
+     - Pair in weak inversion with its bulk on its source, low-Vdsat tail; vcm1 = 0.55 VDD
+     - ota1_ol's tail headroom (a replica of the tail in the bench): RUN_TAIL; ota2_loop's:
+       RUN_TAIL2
+   * - R7
+     - Integrator benches with no DC operating point
+     - serious
+     - Every integrator bench has a bench-only servo, now bounded so that it can't hold a false
+       operating point, and checks its operating point before printing a figure
+     - each bench's operating-point check; two samples of mismatch at each crossing
+       (``make crossings``)
+   * - R8
+     - Typical targets equal to the every-corner limits
+     - medium
+     - Typical targets with margin: A0 ≥ 74 dB, PM ≥ 62°, CM PM ≥ 52°
+     - ota1_ol, ota1_loop, ota1_cmloop (extracted), ota2_loop, ota2_cmloop: RUN_OTA
+   * - R9
+     - Loose X = Y budget
+     - medium
+     - Unit resistor 1.41 × 217 µm; switch terms counted (D2)
+     - offset_mismatch, 20 samples at each corner: RUN_OFFSET
+   * - R10
+     - CI time of the whole-circuit runs
+     - medium
+     - Each whole-circuit run under 10 minutes on one thread; long runs first; the extracted core
+       with its fingers merged (a per-finger extraction doubled every run)
+     - the run times of this table's whole run: RUN_TIMES
+   * - R11
+     - Incomplete port lists
+     - low
+     - Ports added (VDD VSS to rcint2, vcm2 to ota2, bias to comp)
+     - ``make`` netlists every cell; every bench runs
+   * - S1
+     - Unchopped first-stage loads: their 1/f noise stays in the band
+     - serious
+     - The NMOS sinks sit on the pair's side of the output chopper and a PMOS chopper sits
+       between the top sources and their cascodes
+     - ota1_noise printed the devices outside the choppers by name: 17.1 nV/√Hz at 100 Hz (tt,
+       schematic, commit 2660d04); the extracted core has no device names, so the model must
+       find this term another way (signoff/pending: model)
+   * - S2
+     - Chop toggles tied to one feedback edge near X = Y: a dead band
+     - medium
+     - Measured, and left to the model's sweep through X = Y
+     - fbsw_edge's e_chop (charge when a toggle meets an fb edge): RUN_ECHOP; the model's sweep
+       is not built yet (signoff/pending: model)
+   * - S3
+     - The offset figure divided by the whole feedback step
+     - medium
+     - The offset bench divides by half the step, (X + Y)/R
+     - offset_scale: RUN_SCALE
+   * - C1
+     - Feedback edges not mirror images: -4.4e-4 / -7.4e-4 / -1.9e-4 of a period's charge per
+       pair of fb edges, SNDR near 80 dB at ss_cold
+     - serious
+     - fbsw of transmission gates driven from fb and fb_n of one register through two equal
+       chains; innet's switches the same unit
+     - fbsw_edge (every corner, at most 1e-4): RUN_FBSW. With ten mismatch samples at tt
+       (``signoff sim`` with a samples row of its own, outside CI) the figure spread to
+       6.5e-6 .. 2.0e-4 in the six samples that found their operating point; the row holds the
+       nominal circuit
+   * - C2
+     - Undrawable sizes: the drawn core could not match its schematic in LVS
+     - serious
+     - Every res_high_po at a drawable width, every MIM at most 30 × 30 µm (repeated units);
+       tools/netcheck.py fails ``make`` on any other size
+     - ``make`` (netcheck and its tests); LVS of the drawn core in ``signoff run
+       signoff/ota1.toml``: RUN_LVS
+   * - C3
+     - Cells written in a home-made netlist format and turned into schematics by a program
+     - serious (field rule)
+     - The xschem schematics are the source, placed by function (ota1: pair at the centre,
+       mirrored halves, PMOS above, NMOS below); the .cell files and their generator are gone
+     - ``make`` netlists the committed schematics
+   * - C4
+     - OTA2's DC gain near 44 dB: a leak pole near 300 Hz
+     - medium
+     - No circuit change; the model takes OTA2's gain per corner
+     - ota2_loop's dc_gain_db: RUN_A2; the model bench, not built yet
+   * - C5
+     - No run shows recovery from overload
+     - medium
+     - Shown: gain four at 4/3 of full scale for 48 periods, then back in range with no reset
+     - overload_recovery (mod_ovl, tt): RUN_OVL
+   * - C6
+     - Every run starts with C1 and C2 uncharged, so the reset is unshown
+     - medium
+     - A bench that charges both integrators, then resets
+     - reset_v1, reset_v2 and their 20-sample rows: RUN_RESET
+   * - C7
+     - Files opened with summaries; prose comments
+     - style
+     - Title lines and short label comments in the files touched
+     - read at the next review
+   * - D1
+     - A complement made inside fbsw rebuilds one inverter of skew
+     - serious
+     - fb_n from its own register in the sequencer; nothing in fbsw makes one phase from the other
+     - tests/seq_tb.sv checks fb_n against fb at every tick; fbsw_edge prints the phases' skew:
+       RUN_SKEW
+   * - D2
+     - The X = Y budget left out the crossing switches and slipped in its arithmetic
+     - medium
+     - Unit at 1.41 × 217 µm, switch term counted
+     - offset_mismatch, 20 samples at each corner: RUN_OFFSET
+   * - D3
+     - A reset with both sides shorted leaves v1 near 0.5 V with the sensor's current flowing
+     - medium
+     - A switch across each C1 with vcm1 lowered to 5/14 VDD for the reset periods, a switch
+       across each C2 and an out2 short; first cut's cells left 257 / 467 / 125 mV on v1
+       (docs/design-notes.md, note 24)
+     - reset at every corner and 20 samples at tt: RUN_RESET
+   * - D4
+     - fbsw_edge as first written could not resolve 1e-4
+     - medium
+     - Each pattern's triangle centred, the servo frozen, the leak fitted from a third pattern
+     - fbsw_edge_skew (fb_n 50 ps late at its pin, tt): RUN_SKEWRATIO
+   * - D5
+     - The offset figure divided by the whole feedback step
+     - none (already fixed)
+     - Fixed in the first cut (S3)
+     - offset_scale: RUN_SCALE

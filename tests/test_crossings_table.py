@@ -28,7 +28,8 @@ def test_rows_with_their_verdicts(tmp_path):
     assert "| ota1_dc_gain | tt_lowv | 101.2 dB | at least 66 | met |" in result.stdout
     assert "| reset_v2_mismatch | tt_lowv | 1.2 mV | at most 6 | met on the schematic |" in result.stdout
     assert "| startup | tt_lowv | 21.5 us | at most 20 | missed on the schematic |" in result.stdout
-    assert "3 rows, 1 not met." in result.stdout
+    assert "| ota1_cm_phase_margin | tt_lowv | 1 of 1 runs gave no value |  | not measured |" in result.stdout
+    assert "4 rows, 2 not met." in result.stdout
 
 
 # Fail on what can't be read

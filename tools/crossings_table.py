@@ -8,8 +8,9 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (\w+), ([^:]+): (.*) at (\w+)(?: sample \d+)?(?:;.*)?$")
+ROW = re.compile(r"^row (\w+), ([^:]+): (.*?):? at (\w+)(?: sample \d+)?(?:[;,] .*)?$")
 FIGURE = re.compile(r"^(.*?) \((.*)\)$")
+FAILED = re.compile(r"^(\w+) (\w+) mismatch: (\d+ of \d+ runs failed): ngspice: .*?(?:; see .*)?$")
 CROSSINGS = {
     "ff_hot_lowv": "ff, 105 °C, 1.62 V",
     "ss_cold_rclow": "ss, −40 °C, 1.62 V, res and cap low",
@@ -43,12 +44,17 @@ def rows_of(log, corner):
     return found
 
 
+def failed_samples(log):
+    """signoff's lines for benches whose mismatch samples printed no figure: (bench, corner, count)."""
+    return [FAILED.match(line).groups() for line in log.read_text().splitlines() if FAILED.match(line)]
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
         return 2
     folder, corners = Path(argv[0]), argv[1:]
-    table = []
+    table, failed = [], []
     try:
         for corner in corners:
             log = folder / f"{corner}.log"
@@ -56,6 +62,7 @@ def main(argv):
                 raise LogError(f"no log {log}")
             print(f"crossings_table: reading {log}", file=sys.stderr)
             table += [(corner, *row) for row in rows_of(log, corner)]
+            failed += failed_samples(log)
         extra = folder / "mod_g1.log"
         if extra.exists():
             print(f"crossings_table: reading {extra}", file=sys.stderr)
@@ -67,10 +74,9 @@ def main(argv):
     # Write the page
     print("# Crossings\n")
     print("Written by tools/crossings_table.py from the logs of `make crossings`, which runs each")
-    print("block's shortest bench once at the corners below (benches/crossings.toml), one sample of")
-    print("mismatch where a row has samples, and mod_g1 once at the first. Each figure and verdict is")
-    print("signoff's own line for that row. ota1 is its extracted layout; every other cell is its")
-    print("schematic.\n")
+    print("block's shortest bench once at the corners below (benches/crossings.toml), and mod_g1 once")
+    print("at the first. Each figure and verdict is signoff's own line for that row. Rows with mismatch")
+    print("samples take two here. ota1 is its extracted layout; every other cell is its schematic.\n")
     print("| crossing | corner |")
     print("|---|---|")
     for corner in corners:
@@ -81,6 +87,13 @@ def main(argv):
         print(f"| {name} | {corner} | {value} | {limit} | {verdict} |")
     missed = [row for row in table if not row[2].startswith("met")]
     print(f"\n{len(table)} rows, {len(missed)} not met.")
+    if failed:
+        print("\nWith two samples asked for, signoff also ran every bench of the list on two mismatch")
+        print("samples. These gate no row, and these runs printed no figure:\n")
+        print("| bench | crossing | runs |")
+        print("|---|---|---|")
+        for bench, corner, count in failed:
+            print(f"| {bench} | {corner} | {count} |")
     print(f"crossings_table: {len(table)} rows, {len(missed)} not met", file=sys.stderr)
     return 0
 

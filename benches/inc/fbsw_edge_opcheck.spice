@@ -18,7 +18,8 @@ if abs(v(out1p) - v(vcm1)) > 0.3 | abs(v(out1n) - v(vcm1)) > 0.3
   echo "check failed: an output is outside its swing, vcm1 +- 0.3 V"
   let opfail = opfail + 1
 end
-if abs(v(vgp) - v(vgn)) > 1m
-  echo "check failed: the summing nodes differ by over 1 mV, ota1 has lost its gain"
+* Allow for ota1's input offset, a few mV in a mismatch sample
+if abs(v(vgp) - v(vgn)) > 20m
+  echo "check failed: the summing nodes differ by over 20 mV, ota1 has lost its gain"
   let opfail = opfail + 1
 end

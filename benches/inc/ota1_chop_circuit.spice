@@ -14,7 +14,7 @@
 *                  with period 2*tper (fba = fbx holds it static)
 *   cha, chx, tch, chw, chp   chop: cha until tch, then chx for chw, back to cha; period chp
 *   tcor, dsv      the correction: zero until tcor, then the servo's current as if its node
-*                  sv were dsv volts higher (gsp/gsn and gcp/gcn have the same 10 mS)
+*                  sv were dsv volts higher (bsp/bsn and gcp/gcn have the same 10 mS)
 .include ota1_integrator.spice
 * fb and chop: the sequencer's drivers, 1 ns edges through 50 Ohm
 vfbs fbs 0 pulse({fba*vdd} {fbx*vdd} {tfb} 1n 1n {tper-1n} {2*tper})

@@ -16,3 +16,6 @@ vzn vgn gn dc 0 ac 0
 izp 0 vgp dc 0 ac 0
 izn vgn 0 dc 0 ac 0
 xo1 gp gn out1p out1n chv vcm1 ib1 vddo1 0 ota1
+
+* Start near the linear state: gmin stepping from a cold start can end with the pair collapsed
+.nodeset v(out1p)={0.55*vdd} v(out1n)={0.55*vdd} v(vgp)=0.6 v(vgn)=0.6

@@ -7,7 +7,7 @@
 * its reset held off, and out1's load, the second stage's network (rcint2: R2 = 200 kOhm per side)
 * into bench sources at the common modes that ota2 holds (a bench-only stand-in for its virtual
 * ground). Needs the parameter v1set (the servo's target for v1 = out1p - out1n, volts).
-* Bench-only DC servo: C1 blocks DC, so transconductors gsp/gsn take a current out of vgp and into
+* Bench-only DC servo: C1 blocks DC, so bounded transconductors bsp/bsn take a current out of vgp and into
 * vgn in proportion to a low-passed v1 - v1set (corner 1e-12 rad/s: the servo holds the operating
 * point at DC, and its current is frozen in AC and in a short transient). Its crossover with the
 * integrator lies near 0.01 Hz, far below every figure.
@@ -52,5 +52,9 @@ vsvt svt 0 {v1set*1e-12}
 gsvt sv 0 svt 0 1
 rsv sv 0 1e12
 csv sv 0 1
-gsp vgp 0 sv 0 10m
-gsn vgn 0 sv 0 -10m
+* The servo's current is 10 mS times sv, linear within 2e-8 up to 10 uA, and bounded at 50 uA:
+* an unbounded servo can hold a false operating point with the summing nodes beyond the rails,
+* where the switches across C1 conduct through their junctions.
+.func servo(x) {50u*x/(1 + (x*x)*(x*x)*(x*x)*(x*x))**0.125}
+bsp vgp 0 i = servo(10m*v(sv)/50u)
+bsn vgn 0 i = -servo(10m*v(sv)/50u)

@@ -119,7 +119,10 @@ was its schematic or its extracted layout.
     (vgp 2.2 V, vgn -0.47 V), held there by the bench's unbounded servo: the switch across C1 then
     conducts through its junction. Fix: fbsw_edge starts from a .nodeset near the linear state and
     tries other starts; the offset bench's servo is bounded at 50 uA (five times the full-scale
-    current) and its current is read from a series source, so it can't hold such a state.
+    current) and its current is read from a series source, so it can't hold such a state. The
+    ota2 benches met the same at ss_cold once rcint2 had its new switches (VG2 at 3.3 and -1.7 V,
+    ota2_loop and ota2_cmloop printed no figure): their out1 stand-ins are now bounded at 0.2 V
+    about vcm1.
 23. **A result in the const plot overwritten.** In fbsw_edge_skew, `let dvt` in a transient's plot
     wrote into the const plot's own dvt and the bench printed e near 1e8. Fix: distinct names for
     results kept in the const plot.
