@@ -7,7 +7,7 @@ of the plan (S1 to S3), the review of the first cut (C1 to C7) and the review of
 test or run that covers it.
 
 Unless a line says otherwise, figures come from the whole run ``signoff run
-signoff/cascaderatio.toml`` of commit RUNCOMMIT, with ota1 as its extracted layout (capacitance
+signoff/cascaderatio.toml`` of commit 3d32f10, with ota1 as its extracted layout (capacitance
 only, fingers merged) and every other cell as its schematic; corners are given as tt / ss_cold /
 ff_hot. Runs named ``make crossings`` are recorded in docs/crossings.md. Nothing here comes from
 the real-number model, which is not built yet.
@@ -25,14 +25,17 @@ the real-number model, which is not built yet.
      - fb taken from the previous bit (``fb <= bs``): 1.06 T of excess delay, an unstable loop
      - serious
      - At tick 1 every register takes the same sample of cmp: bs, fb, fb_n, chop
-     - tests/seq_tb.sv in ``make test``; mod_fs at tt: RUN_MODFS
+     - tests/seq_tb.sv in ``make test``; mod_fs at tt: density −0.77762 against −7/9 = −0.77778
    * - R2
      - Output chopper after the Miller stage: Cc re-slews at every chop toggle
      - serious
      - The output chopper sits inside the first stage, at the pair's drains; a PMOS chopper sits
        between the top sources and their cascodes
-     - ``make ota1_chop`` (benches/review.toml): charge per toggle at v1 = ±0.5 V; mod_g1 and
-       mod_g4 densities: RUN_DENS
+     - ``make ota1_chop`` (benches/review.toml, ota1 extracted, run of 2026-12-23): charge per
+       toggle −0.402 / −0.214 fC at tt and −0.368 / −0.258 fC at ss_cold (under 6e-5 of a
+       period's full-scale charge); at ff_hot the run stopped on "timestep too small" and gave no
+       figure (design notes, note 39); mod_g1 and
+       mod_g4 densities: mod_g1 0.33261 / 0.33261 / 0.33297, mod_g4 0.26502 / 0.26454 / 0.26563
    * - R3
      - The fs/8 ripple on X folds into the band through the feedback
      - medium
@@ -45,19 +48,19 @@ the real-number model, which is not built yet.
      - No precision switch on a mid-rail node; the reset switches across C1 sit at the summing
        nodes' level, where an NMOS alone conducts; the C2 and out2 switches are not precision
        switches
-     - reset (every corner, 20 samples at tt): RUN_RESET; ``make crossings``
+     - reset (every corner, 20 samples at tt): v1 left 0.11 / 0.61 / 0.41 mV and v2 left 0.36 / 0.21 / 0.51 mV; 20 samples at tt: v1 at most 5.44 mV, v2 at most 1.33 mV (limits 10 and 6 mV); met at all five crossings; ``make crossings``
    * - R5
      - Path switches at ss_cold conduct through the NMOS alone
      - serious
      - Every path switch is the same transmission-gate unit at the summing nodes, sized on its NMOS
        half; the crossing switch is two repeated units
-     - offset prints each switch's resistance: RUN_RON
+     - offset prints each switch's resistance: range unit 336..351 / 488..544 / 291..299 Ω, crossing switch 171..174 / 254..268 / 147..149 Ω over the 20 samples
    * - R6
      - OTA1's pair and tail squeezed at ss_cold
      - serious
      - Pair in weak inversion with its bulk on its source, low-Vdsat tail; vcm1 = 0.55 VDD
-     - ota1_ol's tail headroom (a replica of the tail in the bench): RUN_TAIL; ota2_loop's:
-       RUN_TAIL2
+     - ota1_ol's tail headroom (a replica of the tail in the bench): 668 / 292 / 1053 mV; ota2_loop's:
+       320 / 195 / 446 mV
    * - R7
      - Integrator benches with no DC operating point
      - serious
@@ -69,18 +72,18 @@ the real-number model, which is not built yet.
      - Typical targets equal to the every-corner limits
      - medium
      - Typical targets with margin: A0 ≥ 74 dB, PM ≥ 62°, CM PM ≥ 52°
-     - ota1_ol, ota1_loop, ota1_cmloop (extracted), ota2_loop, ota2_cmloop: RUN_OTA
+     - ota1_ol, ota1_loop, ota1_cmloop (extracted), ota2_loop, ota2_cmloop: ota1 (extracted) A0 101.8 / 105.3 / 91.6 dB, PM 94.5 / 107.6 / 82.8°, CM PM 79.9 / 80.7 / 77.7°; ota2 PM 71.7 / 71.0 / 73.2°, CM PM 75.6 / 77.4 / 75.3°
    * - R9
      - Loose X = Y budget
      - medium
      - Unit resistor 1.41 × 217 µm; switch terms counted (D2)
-     - offset_mismatch, 20 samples at each corner: RUN_OFFSET
+     - offset_mismatch, 20 samples at each corner: −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 (limit ±0.004)
    * - R10
      - CI time of the whole-circuit runs
      - medium
      - Each whole-circuit run under 10 minutes on one thread; long runs first; the extracted core
        with its fingers merged (a per-finger extraction doubled every run)
-     - the run times of this table's whole run: RUN_TIMES
+     - the run times of this table's whole run: mod_g1 10.7 / 10.7 / 10.8 minutes, mod_g4 10.7 / 10.7 / 10.7, mod_fs 10.8, mod_ovl 13.3, startup 1.7 / 1.8 / 1.7, eight runs side by side on 8 cores (the spec check took 27 minutes in all). Every whole-circuit run is over the 10 minutes by up to a third (docs/design-notes.md, note 38)
    * - R11
      - Incomplete port lists
      - low
@@ -98,20 +101,20 @@ the real-number model, which is not built yet.
      - Chop toggles tied to one feedback edge near X = Y: a dead band
      - medium
      - Measured, and left to the model's sweep through X = Y
-     - fbsw_edge's e_chop (charge when a toggle meets an fb edge): RUN_ECHOP; the model's sweep
+     - fbsw_edge's e_chop (charge when a toggle meets an fb edge): e_chop 5.7e-4 / 1.1e-3 / 1.8e-4 with the extracted core, against −4.0e-5 / 2.2e-4 / −3.0e-4 with the schematic (runs made while fbsw was built); the model's sweep
        is not built yet (signoff/pending: model)
    * - S3
      - The offset figure divided by the whole feedback step
      - medium
      - The offset bench divides by half the step, (X + Y)/R
-     - offset_scale: RUN_SCALE
+     - offset_scale: err_ratio 0.009999 at tt (limit 0.009 .. 0.011)
    * - C1
      - Feedback edges not mirror images: -4.4e-4 / -7.4e-4 / -1.9e-4 of a period's charge per
        pair of fb edges, SNDR near 80 dB at ss_cold
      - serious
      - fbsw of transmission gates driven from fb and fb_n of one register through two equal
        chains; innet's switches the same unit
-     - fbsw_edge (every corner, at most 1e-4): RUN_FBSW. With ten mismatch samples at tt
+     - fbsw_edge (every corner, at most 1e-4): e_abs 1.6e-7 / 1.9e-7 / 2.9e-7. With ten mismatch samples at tt
        (``signoff sim`` with a samples row of its own, outside CI) the figure spread to
        6.5e-6 .. 2.0e-4 in the six samples that found their operating point; the row holds the
        nominal circuit
@@ -121,7 +124,7 @@ the real-number model, which is not built yet.
      - Every res_high_po at a drawable width, every MIM at most 30 × 30 µm (repeated units);
        tools/netcheck.py fails ``make`` on any other size
      - ``make`` (netcheck and its tests); LVS of the drawn core in ``signoff run
-       signoff/ota1.toml``: RUN_LVS
+       signoff/ota1.toml``: 78 devices and 9 ports match and no DRC violation (the kit's KLayout deck and Magic's full rules) in ``signoff run signoff/ota1.toml`` of the same commit, SIGNOFF PASS
    * - C3
      - Cells written in a home-made netlist format and turned into schematics by a program
      - serious (field rule)
@@ -132,17 +135,17 @@ the real-number model, which is not built yet.
      - OTA2's DC gain near 44 dB: a leak pole near 300 Hz
      - medium
      - No circuit change; the model takes OTA2's gain per corner
-     - ota2_loop's dc_gain_db: RUN_A2; the model bench, not built yet
+     - ota2_loop's dc_gain_db: 44.3 / 45.4 / 42.7 dB; the model bench, not built yet
    * - C5
      - No run shows recovery from overload
      - medium
      - Shown: gain four at 4/3 of full scale for 48 periods, then back in range with no reset
-     - overload_recovery (mod_ovl, tt): RUN_OVL
+     - overload_recovery (mod_ovl, tt): density 0.26563 (4/15 ± 0.01) over the 256 periods from the 81st strobe, no wrong decision
    * - C6
      - Every run starts with C1 and C2 uncharged, so the reset is unshown
      - medium
      - A bench that charges both integrators, then resets
-     - reset_v1, reset_v2 and their 20-sample rows: RUN_RESET
+     - reset_v1, reset_v2 and their 20-sample rows: v1 left 0.11 / 0.61 / 0.41 mV and v2 left 0.36 / 0.21 / 0.51 mV; 20 samples at tt: v1 at most 5.44 mV, v2 at most 1.33 mV (limits 10 and 6 mV); met at all five crossings
    * - C7
      - Files opened with summaries; prose comments
      - style
@@ -153,26 +156,26 @@ the real-number model, which is not built yet.
      - serious
      - fb_n from its own register in the sequencer; nothing in fbsw makes one phase from the other
      - tests/seq_tb.sv checks fb_n against fb at every tick; fbsw_edge prints the phases' skew:
-       RUN_SKEW
+       phase skew at the switching threshold under 0.005 ps at each corner
    * - D2
      - The X = Y budget left out the crossing switches and slipped in its arithmetic
      - medium
      - Unit at 1.41 × 217 µm, switch term counted
-     - offset_mismatch, 20 samples at each corner: RUN_OFFSET
+     - offset_mismatch, 20 samples at each corner: −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 (limit ±0.004)
    * - D3
      - A reset with both sides shorted leaves v1 near 0.5 V with the sensor's current flowing
      - medium
      - A switch across each C1 with vcm1 lowered to 5/14 VDD for the reset periods, a switch
        across each C2 and an out2 short; first cut's cells left 257 / 467 / 125 mV on v1
        (docs/design-notes.md, note 24)
-     - reset at every corner and 20 samples at tt: RUN_RESET
+     - reset at every corner and 20 samples at tt: v1 left 0.11 / 0.61 / 0.41 mV and v2 left 0.36 / 0.21 / 0.51 mV; 20 samples at tt: v1 at most 5.44 mV, v2 at most 1.33 mV (limits 10 and 6 mV); met at all five crossings
    * - D4
      - fbsw_edge as first written could not resolve 1e-4
      - medium
      - Each pattern's triangle centred, the servo frozen, the leak fitted from a third pattern
-     - fbsw_edge_skew (fb_n 50 ps late at its pin, tt): RUN_SKEWRATIO
+     - fbsw_edge_skew (fb_n 50 ps late at its pin, tt): skew_ratio 1.099 at tt (limit 0.7 .. 1.3)
    * - D5
      - The offset figure divided by the whole feedback step
      - none (already fixed)
      - Fixed in the first cut (S3)
-     - offset_scale: RUN_SCALE
+     - offset_scale: err_ratio 0.009999 at tt (limit 0.009 .. 0.011)

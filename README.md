@@ -40,9 +40,42 @@ and signs are in docs/interfaces.md.
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from transistors. The extracted column is the whole run `make signoff`
+(`signoff run` on both configurations) of commit 3d32f10, in which ota1 is its extracted layout
+(capacitance only, fingers merged) and every other cell its schematic; the ota1 rows' figures
+there equal those of `signoff run signoff/ota1.toml`, which ended SIGNOFF PASS (zero DRC errors,
+LVS match). The schematic column is `signoff sim signoff/cascaderatio.toml BENCHES --schematic` of
+the same commit, with every cell as its schematic. Each cell gives tt / ss_cold / ff_hot; a single
+figure is a row set at typical alone. Nothing here comes from a model.
 
-RESULTS_TABLE
+| row (limit) | bench | extracted ota1 | schematic |
+|---|---|---|---|
+| ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33261 / 0.33261 / 0.33297 | 0.33309 / 0.33333 / 0.33273 |
+| ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26502 / 0.26454 / 0.26563 | 0.26514 / 0.26429 / 0.26599 |
+| ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77762 | −0.77762 |
+| power: supply power (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW |
+| startup: settling after a supply ramp (≤ 20 µs) | startup | 9.9 / 9.9 / 9.9 µs | 9.9 / 9.9 / 9.9 µs |
+| ota1_dc_gain (≥ 66 dB) | ota1_ol | 101.8 / 105.3 / 91.6 dB | 101.7 / 105.2 / 91.5 dB |
+| ota1_phase_margin (≥ 55°) | ota1_loop | 94.5 / 107.6 / 82.8° | 96.5 / 110.1 / 84.5° |
+| ota1_cm_phase_margin (≥ 45°) | ota1_cmloop | 79.9 / 80.7 / 77.7° | 83.0 / 83.5 / 80.8° |
+| ota1_noise at 100 kHz, chopper static, an estimate (≤ 30 nV/√Hz) | ota1_noise | 20.0 nV/√Hz | 20.0 nV/√Hz |
+| offset_mismatch: ratio error at X = Y, 20 samples (±0.004) | offset | −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 | — |
+| ota2_phase_margin (≥ 55°) | ota2_loop | 71.7 / 71.0 / 73.2° | — |
+| ota2_cm_phase_margin (≥ 45°) | ota2_cmloop | 75.6 / 77.4 / 75.3° | — |
+| fbsw_edge: charge per pair of fb edges, of I_fs·T (≤ 1e-4) | fbsw_edge | 1.6e-7 / 1.9e-7 / 2.9e-7 | — |
+| fbsw_edge_skew: the bench on fb_n 50 ps late (0.7 .. 1.3) | fbsw_edge_skew | 1.099 | — |
+| reset_v1 / reset_v2: left after a charged reset (≤ 10 / 6 mV) | reset | 0.11 / 0.61 / 0.41 mV, 0.36 / 0.21 / 0.51 mV | — |
+| the same, 20 samples at tt | reset | at most 5.44 mV, at most 1.33 mV | — |
+| overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26563 | 0.26563 |
+| offset_scale: the offset bench's scale (0.009 .. 0.011) | offset_scale | 0.009999 | — |
+
+The power row is set at typical; the schematic runs gave 0.542 and 0.711 mW at ss_cold and ff_hot.
+A dash: the bench holds ota1 and its row is not an ota1 or whole-circuit row, so it was not run on
+the schematic. The project's own rows beside these, from the same whole run: the comparator's
+decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), systematic offset under 1 µV (limit ±10 mV;
+mismatch not sampled) and current 29 / 28 / 31 µA (limit 60 µA), and no comparator decision against
+the sign of its input in any whole-circuit run. The model, agreement and sequencer rows have no
+bench yet (signoff/pending).
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or
 not built yet stands in signoff/pending with its reason. Design failures met on the way are in

@@ -173,3 +173,26 @@ was its schematic or its extracted layout.
     down, away from the chopper's poly contacts (licon.14).
 35. **Magic exits 0 when its script stops on an error.** `make layout` removes the GDS first and
     fails on any error in Magic's log or a missing GDS.
+36. **ota1's benches lost their operating point under a mismatch seed** (``make crossings``, whose
+    two samples signoff runs on every bench): ota1_ol and ota1_loop landed with the summing nodes
+    at -0.83 and 2.6 V, and ota1_cmloop at ff_hot_lowv once found the pair with under 80 mV
+    across it after gmin stepping. Cause: the bench servo was unbounded, and no start was given.
+    Fix: the servo's current is bounded at 50 uA (linear within 2e-8 up to 10 uA) and the static
+    ota1 benches start from a .nodeset near the linear state.
+37. **fbsw_edge under mismatch.** Its summing-node check (under 1 mV) took ota1's own offset for a
+    loss of gain and failed every mismatch sample; it now allows 20 mV. With ten samples at tt
+    (a samples row in a scratch configuration, outside CI) e_abs spread from 6.5e-6 to 2.0e-4 in
+    the six samples that found their operating point, three of them over the nominal row's 1e-4
+    (by the C1 scaling, 2e-4 leaves about 92 dB); the printed phase skew stayed under 1 ps, so the
+    spread comes from the switches' own mismatch, not the drivers. Four samples found no linear
+    operating point (output common mode off vcm1 by over 20 mV). Not mended here.
+38. **Whole-circuit runs over design review R10's 10 minutes.** In the whole `signoff run` of
+    commit 3d32f10 each whole-circuit run took 10.7 to 10.8 minutes (mod_ovl 13.3), eight side by
+    side on 8 cores, against 8.3 minutes in the first cut. Cause: the extracted core's wiring
+    capacitance and the transmission gates' PMOS halves (16 more devices in innet, 16 in fbsw).
+    The sign-off's whole spec check took 27 minutes. Not mended here: the step ceiling (5 ns) and
+    ngspice's default tolerances are those of the first cut; KLU saved 8 % in a 30 us trial run with the per-finger extraction.
+39. **ota1_chop stopped at ff_hot** ("timestep too small" at the servo source's branch,
+    `make ota1_chop`, ota1 extracted, 2026-12-23), after tt (-0.402 / -0.214 fC per toggle) and
+    ss_cold (-0.368 / -0.258 fC) had run. The bench lies outside CI (benches/review.toml); the
+    model bench measures the charge per toggle with its own deck instead. Not mended here.
