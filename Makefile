@@ -13,7 +13,7 @@ CONFIG  := signoff/cascaderatio.toml
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
-all: netlists cosim extract
+all: netlists cosim extract model
 
 build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $${HOME:-/tmp}/.xschem
@@ -92,6 +92,56 @@ build/extracted/ota1_fingers.spice: build/layout/ota1.gds build/cells/ota1.spice
 # The layout picture in docs/, drawn by KLayout with the kit's layer colours ($PYTHON_EXE has klayout)
 layout_png: build/layout/ota1.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota1.gds docs/ota1_layout.png
+
+# ---- Real-number model ---------------------------------------------------------------------
+# The loop model around rtl/seq.sv itself, built by Verilator on one thread with portable code.
+# The model's files are named for their block (loop.sv holds loop_model) and its processes step
+# with blocking assignments from initialised variables, so those three warnings are off; every
+# other -Wall warning stops the build. --unroll-count 8 keeps the set-up's matrix loops rolled
+# (a fourth of the build time, and a faster run).
+MODEL_SRC := rtl/seq.sv model/loop.sv model/modulator.sv model/run.sv
+PARAMS    ?= model/params/typical.params
+.PHONY: model model_deadband
+
+model: build/model/model_run
+
+build/model/model_run: $(MODEL_SRC)
+	@mkdir -p build/model && rm -rf build/model/obj $@
+	verilator --binary --timing -O3 --unroll-count 8 -Wall -Wno-DECLFILENAME -Wno-BLKSEQ \
+	  -Wno-PROCASSINIT --no-sched-zero-delay --timescale 1ns/1ps --top-module model_run \
+	  --build-jobs 1 -MAKEFLAGS OPT_FAST=-O2 -Mdir build/model/obj -o model_run $(MODEL_SRC) \
+	  > build/model/verilator.log 2>&1 || { grep -E '%(Error|Warning)' build/model/verilator.log; exit 1; }
+	cp build/model/obj/model_run $@
+
+# Sweep X = Y on the model: 21 points within +-1e-3, 2^16 periods each; docs/model-deadband.md
+model_deadband: build/model/model_run
+	$(PYTHON) tools/model_deadband.py --params $(PARAMS)
+
+# Long records on the model, outside CI: the model bench's parameters at three corners, then
+# density against input, SNDR against level, the two-tap feedback, the budget and the seeds
+# (docs/model-records.md)
+RECORDS_SIM := build/records/sim/spec/model
+.PHONY: model_records datasheet seq_bench seq_flow
+
+model_records: all
+	signoff sim signoff/cascaderatio.toml model --corner tt,ss_cold,ff_hot --out build/records/sim
+	$(PYTHON) tools/model_records.py --work build/records \
+	  --params tt=$(RECORDS_SIM)/tt/model.params ss_cold=$(RECORDS_SIM)/ss_cold/model.params \
+	  ff_hot=$(RECORDS_SIM)/ff_hot/model.params --out docs/model-records.md
+
+# The datasheet's plots: the records above, OTA1's loop gain at three corners, the model's spectrum
+datasheet: model_records
+	signoff sim benches/datasheet.toml loop_curve --corner tt,ss_cold,ff_hot --out build/datasheet/sim
+	$(PYTHON) tools/datasheet_plots.py --model $(RECORDS_SIM) --records build/records/model-records.csv \
+	  --loop build/datasheet --out docs
+
+# ---- Sequencer: its bench around the model, and the stock flow --------------------------------
+seq_bench:
+	bash tools/seq_bench.sh
+
+# Run it in build/seq_flow and print route_violations, slack_slow_ns and slack_fast_ns
+seq_flow:
+	flow/seq_flow.sh
 
 # ---- Crossings, outside CI -------------------------------------------------------------------
 # Run each block's shortest bench at the crossings of benches/crossings.toml, one corner at a

@@ -50,7 +50,7 @@ ota1_chop: first integrator, charge disturbed per chop toggle and near X = Y (de
 * Tolerances: charges of tens of aF are read against 10 pC on C1; chgtol and abstol far below the
 * defaults (10 fC, 1 pA; with the default chgtol, case 1 read 0.049 fC for 0.073). Checked at tt:
 * reltol = 1e-6 with a 0.2 ns step limit moved no figure by more than 0.002 fC.
-.options reltol=1e-5 vntol=1e-8 chgtol=1e-19 abstol=1e-14
+.options reltol=1e-5 vntol=1e-8 chgtol=1e-19 abstol=1e-14 method=gear
 .control
 set num_threads=1
 * Results are kept as vectors in the const plot (full precision; $& would keep 6 digits only).

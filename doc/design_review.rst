@@ -9,8 +9,9 @@ test or run that covers it.
 Unless a line says otherwise, figures come from the whole run ``signoff run
 signoff/cascaderatio.toml`` of commit 3d32f10, with ota1 as its extracted layout (capacitance
 only, fingers merged) and every other cell as its schematic; corners are given as tt / ss_cold /
-ff_hot. Runs named ``make crossings`` are recorded in docs/crossings.md. Nothing here comes from
-the real-number model, which is not built yet.
+ff_hot. Runs named ``make crossings`` are recorded in docs/crossings.md. Figures from the
+real-number model come from ``make datasheet`` of 2026-12-23 (the model bench at three corners,
+its parameters from its own block simulations with ota1 extracted) and say so.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,9 @@ the real-number model, which is not built yet.
      - fb taken from the previous bit (``fb <= bs``): 1.06 T of excess delay, an unstable loop
      - serious
      - At tick 1 every register takes the same sample of cmp: bs, fb, fb_n, chop
-     - tests/seq_tb.sv in ``make test``; mod_fs at tt: density −0.77762 against −7/9 = −0.77778
+     - tests/seq_tb.sv in ``make test``; mod_fs at tt: density −0.77762 against −7/9 = −0.77778; seq_bench around
+       the model (0 failures in 349233 checks), which catches this very slip planted as
+       tests/faults/seq_fb_from_bs.patch
    * - R2
      - Output chopper after the Miller stage: Cc re-slews at every chop toggle
      - serious
@@ -33,15 +36,19 @@ the real-number model, which is not built yet.
        between the top sources and their cascodes
      - ``make ota1_chop`` (benches/review.toml, ota1 extracted, run of 2026-12-23): charge per
        toggle −0.402 / −0.214 fC at tt and −0.368 / −0.258 fC at ss_cold (under 6e-5 of a
-       period's full-scale charge); at ff_hot the run stopped on "timestep too small" and gave no
-       figure (design notes, note 39); mod_g1 and
+       period's full-scale charge); at ff_hot that run stopped on "timestep too small", and with
+       Gear integration in the deck (design notes, note 39) it gives −0.440 / −0.199 fC (the
+       model bench's ota1_chop at each corner gives the same three pairs); mod_g1 and
        mod_g4 densities: mod_g1 0.33261 / 0.33261 / 0.33297, mod_g4 0.26502 / 0.26454 / 0.26563
    * - R3
      - The fs/8 ripple on X folds into the band through the feedback
      - medium
      - model_sndr is taken without the ripple and ripple_rise_db from the pair of runs; the
-       two-tap feedback is tried on the model first
-     - the model bench, not built yet (signoff/pending: model)
+       two-tap feedback is built on the model, meets the ripple row there and keeps SNDR, and is
+       not built on transistors in this work (design notes, note 43; signoff/pending)
+     - model bench (model): ripple_rise_db 29.1 / 27.8 / 34.3 dB, the stretch row printed as
+       missed; two-tap on the model 1.6 / 1.3 / 1.8 dB with SNDR 91.2 / 89.5 / 90.8 dB
+       (``make model_records``, docs/model-records.md)
    * - R4
      - Transmission gates on mid-rail nodes at ss_cold; a reset that may not clear C1
      - serious
@@ -95,14 +102,17 @@ the real-number model, which is not built yet.
      - The NMOS sinks sit on the pair's side of the output chopper and a PMOS chopper sits
        between the top sources and their cascodes
      - ota1_noise printed the devices outside the choppers by name: 17.1 nV/√Hz at 100 Hz (tt,
-       schematic, commit 2660d04); the extracted core has no device names, so the model must
-       find this term another way (signoff/pending: model)
+       schematic, commit 2660d04); the model bench classes the extracted devices by their nets
+       and takes the same term, 24.2 nV/√Hz at tt, into the model's SNDR (design notes, note 42)
    * - S2
      - Chop toggles tied to one feedback edge near X = Y: a dead band
      - medium
-     - Measured, and left to the model's sweep through X = Y
-     - fbsw_edge's e_chop (charge when a toggle meets an fb edge): e_chop 5.7e-4 / 1.1e-3 / 1.8e-4 with the extracted core, against −4.0e-5 / 2.2e-4 / −3.0e-4 with the schematic (runs made while fbsw was built); the model's sweep
-       is not built yet (signoff/pending: model)
+     - Measured and modelled; no circuit change. The charge per toggle follows the integrating
+       current (design notes, note 40), and the model carries it
+     - fbsw_edge's e_chop: 5.7e-4 / 1.1e-3 / 1.8e-4 with the extracted core. ``make
+       model_deadband`` at tt (model): the density held within 2e-5 of zero from ratio 0 to 1e-4,
+       a dead band about 1e-4 wide, none without the chop charges (docs/model-deadband.md);
+       model_sndr 90.4 / 88.9 / 91.2 dB with it
    * - S3
      - The offset figure divided by the whole feedback step
      - medium
@@ -135,7 +145,9 @@ the real-number model, which is not built yet.
      - OTA2's DC gain near 44 dB: a leak pole near 300 Hz
      - medium
      - No circuit change; the model takes OTA2's gain per corner
-     - ota2_loop's dc_gain_db: 44.3 / 45.4 / 42.7 dB; the model bench, not built yet
+     - ota2_loop's dc_gain_db: 44.3 / 45.4 / 42.7 dB; the model bench takes it at each corner
+       (model_sndr 90.4 / 88.9 / 91.2 dB, model); agree: the model within 0.0008 of the
+       transistors' density at every corner
    * - C5
      - No run shows recovery from overload
      - medium

@@ -1,0 +1,81 @@
+// Stand-alone model run
+
+`timescale 1ns / 1ps
+
+module model_run;
+
+    logic clk20 = 1'b0;
+    logic rst_n = 1'b0;
+    logic bs, bs_strobe;
+    // verilator lint_off UNUSEDSIGNAL
+    logic cmp, clk_cmp, fb, fb_n, chop, rst_int;
+    // verilator lint_on UNUSEDSIGNAL
+
+    modulator_model dut (
+        .clk20(clk20), .rst_n(rst_n),
+        .cmp(cmp), .clk_cmp(clk_cmp), .fb(fb), .fb_n(fb_n), .chop(chop),
+        .rst_int(rst_int), .bs(bs), .bs_strobe(bs_strobe)
+    );
+
+    always #25 clk20 = ~clk20;
+
+    int    periods;
+    int    settle;
+    int    written = 0;
+    int    ones = 0;
+    int    fd;
+    string path;
+    real   v1_start = 0.0;
+    real   v2_start = 0.0;
+
+    // Open the bitstream file and release the reset after 1 us
+    initial begin
+        if (!$value$plusargs("periods=%d", periods) || periods < 1)
+            $fatal(1, "model_run: give +periods=N, N at least 1");
+        if (!$value$plusargs("bits=%s", path))
+            $fatal(1, "model_run: give +bits=FILE");
+        settle = (periods / 2 < 1024) ? periods / 2 : 1024;
+        fd = $fopen(path, "w");
+        if (fd == 0) $fatal(1, "model_run: can't write %s", path);
+        #1000 rst_n = 1'b1;
+    end
+
+    // Stop a run that gives no strobes
+    initial begin
+        #1000;
+        wait (periods > 0);
+        #((periods + 100) * 800.0 + 10000.0);
+        $fatal(1, "model_run: only %0d of %0d bits after %0.1f us", written, periods, $realtime / 1000.0);
+    end
+
+    // Write one bit a period
+    always @(posedge bs_strobe) begin
+        if (written < periods) begin
+            $fdisplay(fd, "%0d", bs);
+            written++;
+            ones += bs;
+            if (written % 16384 == 0 && written < periods)
+                $display("model_run: %0d of %0d periods", written, periods);
+
+            // Keep the integrators' peaks of the start apart from the settled run's
+            if (written == settle) begin
+                v1_start = dut.u_loop.v1_peak;
+                v2_start = dut.u_loop.v2_peak;
+                dut.u_loop.v1_peak = 0.0;
+                dut.u_loop.v2_peak = 0.0;
+            end
+
+            if (written == periods) begin
+                $fclose(fd);
+                $display("model_run: %0d bits written to %s, mean of the bits %0.6f", written, path,
+                         2.0 * ones / written - 1.0);
+                $display("model_run: |v1| up to %0.4f V and |v2| up to %0.4f V in the first %0d periods",
+                         v1_start, v2_start, settle);
+                $display("model_run: |v1| up to %0.4f V and |v2| up to %0.4f V after them",
+                         dut.u_loop.v1_peak, dut.u_loop.v2_peak);
+                $finish;
+            end
+        end
+    end
+
+endmodule

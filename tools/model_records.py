@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Long records on the model"""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+FULL_SCALE_MV = 450.0
+# density row of the transistor benches, used as the bar of the linearity records
+DENSITY_BAR = 0.01
+SNDR_ROW_DB = 84.0
+
+
+def say(message):
+    print(f"records: {message}", file=sys.stderr, flush=True)
+
+
+PEAKS = re.compile(r"\|v1\| up to ([0-9.eE+-]+) V and \|v2\| up to ([0-9.eE+-]+) V after them")
+# terms that the budget removes one at a time: name, then the parameters set and to what
+# ("e_edge" means the corner's own e_edge, which leaves no chop charge that follows the current)
+BUDGET = [
+    ("resistor thermal noise", {"temp": "1e-3"}),
+    ("OTA1 thermal noise", {"vn1": "0"}),
+    ("OTA1 unchopped 1/f noise", {"vf1_100": "0"}),
+    ("chop charge that follows the current", {"e_chop": "e_edge"}),
+    ("chop charge per toggle at fixed v1", {"q_toggle_pos": "0", "q_toggle_neg": "0"}),
+]
+
+
+def run_model(binary, params, bits, periods, args, seed=1):
+    """Run the model; return the peaks of |v1| and |v2| after the first 1024 periods."""
+    command = [str(binary), f"+params={params}", f"+bits={bits}", f"+periods={periods}",
+               f"+seed={seed}", *args]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout[-1000:]}")
+    match = PEAKS.search(result.stdout)
+    if not match:
+        raise RuntimeError(f"{' '.join(command)}: no line with the peaks of v1 and v2")
+    return float(match.group(1)), float(match.group(2))
+
+
+def read_params(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if len(fields) == 2:
+            values[fields[0]] = fields[1]
+    return values
+
+
+def with_terms(params, changes, out):
+    """Write a copy of a parameter file with some parameters changed."""
+    values = read_params(params)
+    lines = []
+    for line in Path(params).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if len(fields) == 2 and fields[0] in changes:
+            value = changes[fields[0]]
+            line = f"{fields[0]} {values[value] if value in values else value}  # changed by model_records.py"
+        lines.append(line)
+    missing = set(changes) - set(values)
+    if missing:
+        raise RuntimeError(f"{params}: no {', '.join(sorted(missing))}")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def mean_density(path, settle):
+    bits = [1 if line.strip() == "1" else -1 for line in Path(path).read_text().split()]
+    window = bits[settle:]
+    if not window:
+        raise RuntimeError(f"{path}: no bits after {settle}")
+    return sum(window) / len(window)
+
+
+def linearity_points():
+    """(gain, X, Y) over X = 50 .. 400 mV with X + Y = 450 mV; gain four only within range."""
+    points = []
+    for step in range(15):
+        x = 50 + 25 * step
+        y = FULL_SCALE_MV - x
+        points.append((1, x, y))
+        if 4 * abs(x - y) / (x + y) <= 0.9:
+            points.append((4, x, y))
+    for x in (210, 215, 220, 230, 235, 240):
+        points.append((4, x, FULL_SCALE_MV - x))
+    return sorted(set(points))
+
+
+def linearity(binary, corners, work, periods, jobs):
+    tasks = []
+    for corner, params in corners.items():
+        for gain, x, y in linearity_points():
+            tasks.append((corner, params, gain, x, y))
+
+    def one(task):
+        corner, params, gain, x, y = task
+        bits = work / f"lin_{corner}_g{gain}_{x}.txt"
+        run_model(binary, params, bits, periods, [f"+gain={gain}", f"+x_mv={x}", f"+y_mv={y}"])
+        measured = mean_density(bits, 256)
+        ideal = gain * (x - y) / (x + y)
+        return corner, gain, x, y, ideal, measured
+
+    say(f"linearity: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, tasks))
+
+
+def sndr_levels(binary, corners, work, periods, jobs):
+    levels = [-80, -60, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1]
+    tasks = [(corner, params, level) for corner, params in corners.items() for level in levels]
+
+    def one(task):
+        corner, params, level = task
+        bits = work / f"sndr_{corner}_{-level}.txt"
+        run_model(binary, params, bits, periods,
+                  ["+gain=1", f"+sine_dbfs={level}", "+sine_hz=353.1"])
+        figures = spectrum.measure(spectrum.read_bits(str(bits)))
+        return corner, level, figures["sndr_db"]
+
+    say(f"SNDR against level: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, tasks))
+
+
+def two_tap(binary, corners, work, periods, jobs):
+    """One tap against two taps at each corner: SNDR, ripple rise and the integrators' peaks."""
+    sine = ["+gain=1", "+sine_hz=353.1"]
+    tasks = []
+    for corner, params in corners.items():
+        for taps in (0, 1):
+            for level in (-6, -1):
+                for ripple in ((0, 10) if level == -6 else (0,)):
+                    tasks.append((corner, params, taps, level, ripple))
+
+    def one(task):
+        corner, params, taps, level, ripple = task
+        bits = work / f"taps_{corner}_{taps}_{-level}_{ripple}.txt"
+        peaks = run_model(binary, params, bits, periods,
+                          sine + [f"+sine_dbfs={level}", f"+twotap={taps}", f"+ripple_mv={ripple}"])
+        return task[0], taps, level, ripple, bits, peaks
+
+    say(f"two-tap: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = list(pool.map(one, tasks))
+    rows = []
+    for corner, taps, level, ripple, bits, peaks in runs:
+        if ripple:
+            continue
+        sndr = spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
+        rise = None
+        if level == -6:
+            (noisy,) = [r[4] for r in runs if r[:4] == (corner, taps, level, 10)]
+            clean_floor = spectrum.measure(spectrum.read_bits(str(bits)))["noise_dbfs"]
+            noisy_floor = spectrum.measure(spectrum.read_bits(str(noisy)))["noise_dbfs"]
+            rise = noisy_floor - clean_floor
+        rows.append((corner, taps, level, sndr, rise, peaks))
+    return rows
+
+
+def budget(binary, corners, work, periods, jobs):
+    """SNDR at -6 dBFS with each error term removed in turn, at each corner."""
+    tasks = [(corner, params, "nothing", {}) for corner, params in corners.items()]
+    tasks += [(corner, params, name, changes) for corner, params in corners.items()
+              for name, changes in BUDGET]
+
+    def one(task):
+        corner, params, name, changes = task
+        tag = f"{corner}_{BUDGET.index((name, changes)) if changes else 'all'}"
+        edited = work / f"budget_{tag}.params"
+        with_terms(params, changes, edited)
+        bits = work / f"budget_{tag}.txt"
+        run_model(binary, edited, bits, periods, ["+gain=1", "+sine_dbfs=-6", "+sine_hz=353.1"])
+        return corner, name, spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
+
+    say(f"budget: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, tasks))
+
+
+def seed_spread(binary, corners, work, periods, jobs):
+    """SNDR at -6 dBFS over the noise seeds 1 to 6, at each corner."""
+    tasks = [(corner, params, seed) for corner, params in corners.items() for seed in range(1, 7)]
+
+    def one(task):
+        corner, params, seed = task
+        bits = work / f"seed_{corner}_{seed}.txt"
+        run_model(binary, params, bits, periods, ["+gain=1", "+sine_dbfs=-6", "+sine_hz=353.1"], seed)
+        return corner, seed, spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
+
+    say(f"seeds: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, tasks))
+
+
+def write_tables(out, table, lin, sndr, taps, terms, seeds, corners, periods_lin, periods_sndr):
+    with open(table, "w", newline="") as fh:
+        writer = csv.writer(fh)
+        writer.writerow(["kind", "corner", "gain", "x_mv", "y_mv", "ideal", "density", "error", "level_dbfs", "sndr_db"])
+        for corner, gain, x, y, ideal, measured in lin:
+            writer.writerow(["linearity", corner, gain, x, y, f"{ideal:.6f}", f"{measured:.6f}",
+                             f"{measured - ideal:.6f}", "", ""])
+        for corner, level, value in sndr:
+            writer.writerow(["sndr", corner, 1, "", "", "", "", "", level, f"{value:.2f}"])
+
+    lines = ["# Long records on the model", "",
+             "Written by `make model_records` (tools/model_records.py) from the real-number model with each",
+             "corner's parameters from the model bench's own block simulations (ota1 extracted). These runs",
+             "are outside CI. Parameter files:", ""]
+    for corner, params in corners.items():
+        lines.append(f"- {corner}: {params}")
+    lines += ["", f"## Density against input ({periods_lin} periods a point, 256 left out)", "",
+              f"The error is the density minus g(X - Y)/(X + Y); a point misses where it exceeds "
+              f"{DENSITY_BAR}, the transistor benches' bar.", "",
+              "| corner | gain | X (mV) | Y (mV) | ideal | density | error | met |", "|---|---|---|---|---|---|---|---|"]
+    for corner, gain, x, y, ideal, measured in lin:
+        error = measured - ideal
+        lines.append(f"| {corner} | {gain} | {x} | {y} | {ideal:.5f} | {measured:.5f} | {error:+.5f} | "
+                     f"{'met' if abs(error) <= DENSITY_BAR else 'missed'} |")
+    lines += ["", f"## SNDR against level (gain one, 1 kHz band, {periods_sndr} periods a record)", "",
+              "| corner | level (dBFS) | SNDR (dB) |", "|---|---|---|"]
+    for corner, level, value in sndr:
+        lines.append(f"| {corner} | {level} | {value:.1f} |")
+    lines += ["", f"## Two-tap feedback ({periods_sndr} periods a record)", "",
+              "One tap is the circuit as built; two taps feed half of each feedback unit from the bit",
+              "four periods earlier, with the direct path into the second integrator (model/loop.sv,",
+              "+twotap=1). The ripple rise is the in-band floor with the 10 mV ripple on X over the",
+              "floor without it; the peaks are of the differential integrator outputs after the first",
+              "1024 periods. The model has no swing limit.", "",
+              "| corner | taps | level (dBFS) | SNDR (dB) | ripple rise (dB) | peak v1 (V) | peak v2 (V) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, count, level, value, rise, (v1, v2) in taps:
+        rise_text = f"{rise:.1f}" if rise is not None else ""
+        lines.append(f"| {corner} | {count + 1} | {level} | {value:.1f} | {rise_text} | {v1:.2f} | {v2:.2f} |")
+    lines += ["", f"## Budget at -6 dBFS ({periods_sndr} periods a record)", "",
+              "SNDR at gain one with one term of the parameter file removed at a time (one tap).", "",
+              "| corner | term removed | SNDR (dB) |", "|---|---|---|"]
+    for corner, name, value in terms:
+        lines.append(f"| {corner} | {name} | {value:.1f} |")
+    lines += ["", f"## Spread over the noise seeds (-6 dBFS, gain one, {periods_sndr} periods a record)", "",
+              "The model bench and the tables above use seed 1.", "",
+              "| corner | seed 1 | 2 | 3 | 4 | 5 | 6 | lowest | highest |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        values = [value for c, _, value in sorted(seeds) if c == corner]
+        lines.append(f"| {corner} | " + " | ".join(f"{v:.1f}" for v in values)
+                     + f" | {min(values):.1f} | {max(values):.1f} |")
+    out.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="density against input and SNDR against level on the model")
+    parser.add_argument("--binary", default=str(ROOT / "build" / "model" / "model_run"))
+    parser.add_argument("--params", nargs="+", required=True, help="CORNER=FILE for each corner")
+    parser.add_argument("--work", default=str(ROOT / "build" / "records"))
+    parser.add_argument("--out", default=str(ROOT / "docs" / "model-records.md"))
+    parser.add_argument("--periods-lin", type=int, default=2 ** 14)
+    parser.add_argument("--periods-sndr", type=int, default=2 ** 17)
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    corners = {}
+    for item in args.params:
+        corner, _, path = item.partition("=")
+        if not path or not Path(path).is_file():
+            print(f"records: no parameter file in {item!r}", file=sys.stderr)
+            return 2
+        corners[corner] = path
+    if not Path(args.binary).is_file():
+        print(f"records: {args.binary} not built (make model)", file=sys.stderr)
+        return 2
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Run both sweeps, then write the tables
+    lin = linearity(args.binary, corners, work, args.periods_lin, args.jobs)
+    sndr = sndr_levels(args.binary, corners, work, args.periods_sndr, args.jobs)
+    taps = two_tap(args.binary, corners, work, args.periods_sndr, args.jobs)
+    terms = budget(args.binary, corners, work, args.periods_sndr, args.jobs)
+    seeds = seed_spread(args.binary, corners, work, args.periods_sndr, args.jobs)
+    write_tables(Path(args.out), work / "model-records.csv", lin, sndr, taps, terms, seeds, corners,
+                 args.periods_lin, args.periods_sndr)
+    missed = sum(1 for _, _, _, _, ideal, measured in lin if abs(measured - ideal) > DENSITY_BAR)
+    say(f"{len(lin)} linearity points, {missed} over {DENSITY_BAR}; tables in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,8 +11,9 @@ times the loop, and it works from 1.62 to 1.98 V and −40 to 105 °C.
 Every analog block is transistors, drawn as an xschem schematic, and the sequencer runs beside
 them in ngspice through d_cosim. The first integrator's OTA (ota1, with its choppers, chop driver
 and CMFB) is also drawn as a layout by a Magic Tcl script, and every bench that holds ota1
-simulates its extracted layout. The real-number model, the sequencer's own bench and flow, and the
-datasheet are still to come: they are listed in signoff/pending.
+simulates its extracted layout. A real-number SystemVerilog model of the loop (model/), with
+rtl/seq.sv itself as its sequencer, takes its parameters from block simulations at each corner
+and runs the long records. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -40,7 +41,7 @@ and signs are in docs/interfaces.md.
 
 ## Results
 
-Every figure below comes from transistors. The extracted column is the whole run `make signoff`
+Every figure in this first table comes from transistors; the model's rows follow it. The extracted column is the whole run `make signoff`
 (`signoff run` on both configurations) of commit 3d32f10, in which ota1 is its extracted layout
 (capacitance only, fingers merged) and every other cell its schematic; the ota1 rows' figures
 there equal those of `signoff run signoff/ota1.toml`, which ended SIGNOFF PASS (zero DRC errors,
@@ -69,13 +70,27 @@ figure is a row set at typical alone. Nothing here comes from a model.
 | overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26563 | 0.26563 |
 | offset_scale: the offset bench's scale (0.009 .. 0.011) | offset_scale | 0.009999 | — |
 
+The model's rows come from the model bench, which simulates the blocks at the corner (ota1
+extracted) and runs the model on their figures; the agreement bench runs mod_g1's whole circuit
+beside the model. The runs are `make datasheet` (model), `signoff sim ... agree` at each corner
+and `signoff sim ... seq_bench seq_flow`, all of 2026-12-23 on the tree that this README comes
+with; docs/datasheet.md names them.
+
+| row (limit) | bench | figure | source |
+|---|---|---|---|
+| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 90.4 / 88.9 / 91.2 dB | model |
+| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 88.9 dB | model |
+| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 29.1 / 27.8 / 34.3 dB | model |
+| model_agreement: model minus transistors (±0.005) | agree | 0.00036 / 0.00073 / −0.00036 | model and extracted |
+| seq_failures / seq_checks / seq_reset_unknowns | seq_bench | 0 / 349233 / 0 | model and RTL, Icarus |
+| seq_route_violations / seq_slack_slow / seq_slack_fast | seq_flow | 0 / 0.42 ns / 0.12 ns | routed sky130hd |
+
 The power row is set at typical; the schematic runs gave 0.542 and 0.711 mW at ss_cold and ff_hot.
 A dash: the bench holds ota1 and its row is not an ota1 or whole-circuit row, so it was not run on
 the schematic. The project's own rows beside these, from the same whole run: the comparator's
 decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), systematic offset under 1 µV (limit ±10 mV;
 mismatch not sampled) and current 29 / 28 / 31 µA (limit 60 µA), and no comparator decision against
-the sign of its input in any whole-circuit run. The model, agreement and sequencer rows have no
-bench yet (signoff/pending).
+the sign of its input in any whole-circuit run.
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or
 not built yet stands in signoff/pending with its reason. Design failures met on the way are in
@@ -115,20 +130,35 @@ list.
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't
 draw), the sequencer's co-simulation library (build/seq_cosim.so, by `ngspice vlnggen`), the
-layout (build/layout/ota1.gds) and its merged extraction (build/extracted/ota1_fingers.spice).
-Runs outside CI: `make crossings` (docs/crossings.md) and `make ota1_chop` (OTA1's chop charge,
-design review R2). CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+layout (build/layout/ota1.gds) and its merged extraction (build/extracted/ota1_fingers.spice),
+and the model (build/model/model_run, by Verilator).
+
+Runs outside CI, each recorded in docs/ with its failures:
+
+    make datasheet        # the model bench at three corners, the long records, OTA1's loop curves, the plots
+    make model_records    # on the model: density against input, SNDR against level, two taps, budget, seeds (docs/model-records.md)
+    make model_deadband PARAMS=FILE   # the model swept through X = Y (docs/model-deadband.md)
+    make crossings        # each block's shortest bench at the crossings (docs/crossings.md)
+    make ota1_chop        # OTA1's chop charge at three corners (design review R2)
+
+`make seq_bench` and `make seq_flow` run the sequencer's bench and its stock-flow script alone.
+CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
 
 ## Layout of the repository
 
 - cells/: leaf cells (xschem schematics and symbols), modulator.spice
 - layout/: ota1.tcl (the drawn core) and extract.toml (the configuration that `make` extracts with)
 - rtl/: the sequencer (seq.sv) and its d_cosim wrapper (seq_cosim.v)
-- benches/: plain ngspice decks, one per row; benches/inc/ the shared circuits; crossings.toml and
-  review.toml, the configurations of the runs outside CI
-- tools/: density.py, netcheck.py, mergefingers.py, crossings_table.py, layout_png.py
+- model/: the real-number loop model (loop.sv, modulator.sv, run.sv) and a typical parameter file
+- flow/: the sequencer's stock OpenROAD flow script and its configuration
+- benches/: plain ngspice decks, one per row; benches/inc/ the shared circuits; benches/model/ the
+  model bench's own block decks; crossings.toml, review.toml and datasheet.toml, the
+  configurations of the runs outside CI
+- tools/: density.py, spectrum.py, netcheck.py, mergefingers.py, crossings_table.py, layout_png.py;
+  the command benches model_bench.py, agree_bench.py, seq_bench.sh; model_records.py,
+  model_deadband.py, loop_curve.py and datasheet_plots.py for the runs outside CI
 - tests/: the sequencer's test, the tools' tests and their cases, the planted faults
   (tests/faults/, each a patch whose first lines say it is a deliberate test bug)
 - signoff/: the two sign-off configurations, the locked limits (equal copies), the pending list
-- docs/: interfaces, design notes, crossings, the layout picture; doc/design_review.rst: the review
+- docs/: the datasheet and its plots, interfaces, design notes, crossings, the model's records; doc/design_review.rst: the review
   table

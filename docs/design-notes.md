@@ -192,7 +192,54 @@ was its schematic or its extracted layout.
     capacitance and the transmission gates' PMOS halves (16 more devices in innet, 16 in fbsw).
     The sign-off's whole spec check took 27 minutes. Not mended here: the step ceiling (5 ns) and
     ngspice's default tolerances are those of the first cut; KLU saved 8 % in a 30 us trial run with the per-finger extraction.
-39. **ota1_chop stopped at ff_hot** ("timestep too small" at the servo source's branch,
-    `make ota1_chop`, ota1 extracted, 2026-12-23), after tt (-0.402 / -0.214 fC per toggle) and
-    ss_cold (-0.368 / -0.258 fC) had run. The bench lies outside CI (benches/review.toml); the
-    model bench measures the charge per toggle with its own deck instead. Not mended here.
+39. **ota1_chop stopped at ff_hot** ("timestep too small" at the fb_n source's branch, in its
+    second case, `make ota1_chop`, ota1 extracted). Cause: trapezoidal integration with chgtol at
+    1e-19 on the fb and chop edges. Fix: Gear integration in the deck (`signoff sim
+    benches/review.toml ota1_chop --corner ff_hot`: -0.440 / -0.199 fC per toggle at v1 = +0.5 /
+    -0.5 V, in 57 s). The model bench runs this deck at every corner.
+
+## Model
+
+40. **The model missed 84 dB at ss_cold** (82.9 dB; tt 88.3, ff_hot 90.4 dB, the model bench's
+    first runs). Cause: a wrong reading of fbsw_edge's e_chop. The model took it as a charge of
+    fixed sign each time a chop toggle meets an fb edge. The same bench with chop moved 100 ns
+    after the fb edge (a scratch run, not kept) gave e_chop 8.7e-4 at tt and 8.2e-4 at ss_cold
+    against 5.9e-4 and 1.1e-3 on the edge, so the charge does not come from the edges meeting.
+    In the bench's chopped patterns the alternating one toggles chop only at fb = 1 and the
+    repeated one at each fb in turn, so e_chop - e measures a charge whose sign follows the
+    integrating current: the chopper swaps first-stage nodes that carry that current's signal.
+    ota1_chop's second case agrees (1.71 fC per toggle at tt, with one toggle at fb = 1 every
+    two periods). Fix: the model moves (e_chop - e) I_fs T/2 per toggle, scaled by the network's
+    current at that moment. SNDR with the corners' parameters, after note 41's fix as well: 90.4 /
+    88.9 / 91.2 dB (`make datasheet`).
+41. **OTA2's GBW taken from the wrong feedback factor.** The model bench divided ota2_loop's
+    crossover by Rz2/(R2 + Rz2); OTA2's own feedback factor with C2 a short is R2/(R2 + Rz2), so
+    the GBW was twice too high. Fixed in tools/model_bench.py.
+42. **The unchopped 1/f term without device names.** The extracted core's devices are X0, X1, ...
+    Fix: tools/model_bench.py classes each of ota1's devices by its nets in the netlist (a MOSFET
+    with drain or source on a node past all three choppers, and every resistor of ota1) and sums
+    their output noise at 100 Hz from the .noise run's own per-device vectors: 24.2 nV/rtHz at
+    tt (ota1 extracted), against 17.1 on the schematic.
+43. **Two-tap feedback on the model, first reading.** With half of each feedback unit by
+    bs(n - 4) and a direct path into the second integrator, a first run with
+    model/params/typical.params and the model before note 40's fix drove v1 to 1.0 V
+    differential, and the two-tap was first set aside as past OTA1's linear range of 0.6 V. That
+    range was the ota1 benches' own operating-point check (each output within vcm1 +- 0.3 V), not
+    a measured limit. Scratch runs of ota1_ol's deck with the servo's target moved (ota1
+    extracted, the model bench's decks, not kept) gave OTA1's DC gain 100.6 / 100.2 / 98.5 dB at
+    v1 = 0 / 0.7 / 1.1 V at tt, 104.6 / 99.4 dB at 0 / 1.1 V at ss_cold and 88.8 / 84.6 / 71.8 dB
+    at 0 / 1.3 / 1.5 V at ff_hot. With the corners' parameters (`make model_records`,
+    docs/model-records.md) the two-tap meets the ripple row, 1.6 / 1.3 / 1.8 dB, and keeps SNDR,
+    91.2 / 89.5 / 90.8 dB against 90.4 / 88.9 / 91.2 dB with one tap. It widens the swings: at
+    -1 dBFS v1 reaches 1.13 / 0.89 / 1.45 V and v2 1.03 / 0.71 / 1.64 V, against 0.57 / 0.44 /
+    0.78 V and 0.73 / 0.49 / 1.04 V with one tap, and the model holds no swing limit. Not built
+    on transistors in this work: it needs the sequencer's bits n - 1 to n - 4, a second feedback
+    switch bank on 100 kOhm units, a ratiometric five-tap path into OTA2's summing nodes, and
+    OTA2's swing proven at 1.6 V. The ripple row stays printed missed (signoff/pending).
+44. **The SNDR stretch row at ss_cold** (88.9 dB, 90 asked). A budget on the model
+    (`make model_records`, each term of ss_cold's parameter file removed in turn) gives 93.1 dB
+    without the chop charge that follows the integrating current (e_chop - e_edge = 1.1e-3 at
+    ss_cold, against 5.7e-4 at tt) and 89.3 to 89.5 dB without any one noise term. Over noise
+    seeds 1 to 6 the same record gives 88.1 to 90.1 dB. The row needs that chop charge at
+    ss_cold halved, a change in the drawn core's chopper; not attempted in this work, and the row
+    stays printed missed (signoff/pending).
