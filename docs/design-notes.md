@@ -243,3 +243,13 @@ was its schematic or its extracted layout.
     seeds 1 to 6 the same record gives 88.1 to 90.1 dB. The row needs that chop charge at
     ss_cold halved, a change in the drawn core's chopper; not attempted in this work, and the row
     stays printed missed (signoff/pending).
+45. **Whole-circuit runs stopped by their time-outs in CI.** The first CI run of the model's work
+    (a clean clone, `.ci/run`) ended with every mod_g1, mod_g4 and mod_fs run, mod_ovl and the
+    agree bench stopped at their limits of 20 and 30 minutes, so their rows had no value. Cause:
+    this machine's cores run at 2.0 GHz, and mod_g1 at tt alone took 16.8 minutes (`signoff sim
+    signoff/cascaderatio.toml mod_g1 --corner tt`), against 10.7 to 13.3 minutes for the whole-circuit
+    runs inside the whole run of issue 6's sign-off (note 38); with eight or more simulations at
+    once they pass 20 minutes. The model bench took 9.3 minutes at three corners side by side
+    alone. Fix: the time-outs stand at 45 minutes for mod_g1, mod_g4, mod_fs and the model bench,
+    60 for mod_ovl and agree, and 30 for startup. Design review R10's 10 minutes a run stays
+    missed.
