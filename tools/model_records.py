@@ -155,14 +155,12 @@ def two_tap(binary, corners, work, periods, jobs):
     for corner, taps, level, ripple, bits, peaks in runs:
         if ripple:
             continue
-        sndr = spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
+        clean = spectrum.measure(spectrum.read_bits(str(bits)))
         rise = None
         if level == -6:
             (noisy,) = [r[4] for r in runs if r[:4] == (corner, taps, level, 10)]
-            clean_floor = spectrum.measure(spectrum.read_bits(str(bits)))["noise_dbfs"]
-            noisy_floor = spectrum.measure(spectrum.read_bits(str(noisy)))["noise_dbfs"]
-            rise = noisy_floor - clean_floor
-        rows.append((corner, taps, level, sndr, rise, peaks))
+            rise = spectrum.measure(spectrum.read_bits(str(noisy)))["noise_dbfs"] - clean["noise_dbfs"]
+        rows.append((corner, taps, level, clean["sndr_db"], rise, peaks))
     return rows
 
 

@@ -251,5 +251,7 @@ was its schematic or its extracted layout.
     runs inside the whole run of issue 6's sign-off (note 38); with eight or more simulations at
     once they pass 20 minutes. The model bench took 9.3 minutes at three corners side by side
     alone. Fix: the time-outs stand at 45 minutes for mod_g1, mod_g4, mod_fs and the model bench,
-    60 for mod_ovl and agree, and 30 for startup. Design review R10's 10 minutes a run stays
-    missed.
+    60 for mod_ovl and agree, and 30 for startup. With them, `.ci/run` on a clean clone of
+    b332559 passed in 98 minutes (`make test` 5873 s, the sign-off's spec step 4692 s), against the
+    specification's aim of 30 minutes and the hard limit of 120: the aim is missed on this
+    machine. Design review R10's 10 minutes a run stays missed.
