@@ -74,11 +74,11 @@ def with_terms(params, changes, out):
 
 
 def mean_density(path, settle):
-    bits = [1 if line.strip() == "1" else -1 for line in Path(path).read_text().split()]
-    window = bits[settle:]
-    if not window:
+    """Mean of the bits after the first settle, read by spectrum.py's checked reader."""
+    window = spectrum.read_bits(str(path))[settle:]
+    if not len(window):
         raise RuntimeError(f"{path}: no bits after {settle}")
-    return sum(window) / len(window)
+    return float(window.mean())
 
 
 def linearity_points():
