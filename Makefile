@@ -9,7 +9,7 @@ SCH     := $(CELLS:%=cells/%.sch)
 NETS    := $(CELLS:%=build/cells/%.spice)
 CONFIG  := signoff/cascaderatio.toml
 
-.PHONY: all netlists cosim demo test unit signoff ota1_chop clean
+.PHONY: all netlists cosim demo test unit signoff ota1_chop ota_swing clean
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
@@ -64,6 +64,12 @@ demo: all
 # Run OTA1's chop-charge bench (design review R2) at three corners, outside CI
 ota1_chop: all
 	signoff sim benches/review.toml ota1_chop --corner tt,ss_cold,ff_hot --out build/signoff/ota1_chop
+
+# Run both OTAs' DC gain against differential output swing at three corners, outside CI. The two
+# benches share one command, because signoff sim empties its --out folder before it runs.
+ota_swing: all
+	signoff sim benches/review.toml ota1_swing ota2_swing --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/signoff/ota_swing
 
 # ---- Drawn core ------------------------------------------------------------------------------
 # ota1's layout: Magic draws layout/ota1.tcl in batch. Magic exits 0 even when the script stops

@@ -27,7 +27,7 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - serious
      - At tick 1 every register takes the same sample of cmp: bs, fb, fb_n, chop
      - tests/seq_tb.sv in ``make test``; mod_fs at tt: density −0.77762 against −7/9 = −0.77778; seq_bench around
-       the model (0 failures in 349233 checks), which catches this very slip planted as
+       the model (0 failures in 349201 checks), which catches this very slip planted as
        tests/faults/seq_fb_from_bs.patch
    * - R2
      - Output chopper after the Miller stage: Cc re-slews at every chop toggle
@@ -144,10 +144,11 @@ its parameters from its own block simulations with ota1 extracted) and say so.
    * - C4
      - OTA2's DC gain near 44 dB: a leak pole near 300 Hz
      - medium
-     - No circuit change; the model takes OTA2's gain per corner
-     - ota2_loop's dc_gain_db: 44.3 / 45.4 / 42.7 dB; the model bench takes it at each corner
-       (model_sndr 90.4 / 88.9 / 91.2 dB, model); agree: the model within 0.0008 of the
-       transistors' density at every corner
+     - No circuit change; the model takes OTA2's gain per corner, and its gain against swing
+       (ota2_swing: v2 clamps at 0.75 to 0.97 V, design notes, note 47)
+     - ota2_loop's dc_gain_db: 44.3 / 45.4 / 42.7 dB; the model bench takes it and the swing
+       table at each corner (model_sndr 91.6 / 88.4 / 91.2 dB, model); agree: the model within
+       0.001 of the transistors' density at every corner
    * - C5
      - No run shows recovery from overload
      - medium

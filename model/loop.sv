@@ -31,7 +31,8 @@ module loop_model #(
 
     // ---- Parameter file --------------------------------------------------------------------
 
-    localparam int NAMES = 24;
+    localparam int NAMES = 36;
+    localparam int LEVELS = 7;              // swings of the gain tables
     string names [NAMES];
     real   values [NAMES];
     bit    seen [NAMES];
@@ -41,6 +42,9 @@ module loop_model #(
 
     real r_unit, ron_in, ron_fb, rs, c1, c2, r2, rz2, a1, gbw1, vos1, vos1_res, vn1, vf1_100;
     real q_toggle_pos, q_toggle_neg, e_edge, e_chop, a2, gbw2, cmp_offset, cmp_delay, t_drv, temp;
+    real level [LEVELS];                    // volts differential
+    real gain_at [2][LEVELS];               // [OTA1, OTA2][level]: DC gain at that output swing
+    real error_at [2][LEVELS];              // input error that holds each swing
 
     function automatic int name_index(string name);
         for (int k = 0; k < NAMES; k++)
@@ -99,6 +103,10 @@ module loop_model #(
         names[15] = "q_toggle_neg"; names[16] = "e_edge";       names[17] = "e_chop";
         names[18] = "a2";           names[19] = "gbw2";         names[20] = "cmp_offset";
         names[21] = "cmp_delay";    names[22] = "t_drv";        names[23] = "temp";
+        names[24] = "a1_v400";      names[25] = "a1_v700";      names[26] = "a1_v1000";
+        names[27] = "a1_v1200";     names[28] = "a1_v1400";     names[29] = "a1_v1600";
+        names[30] = "a2_v400";      names[31] = "a2_v700";      names[32] = "a2_v1000";
+        names[33] = "a2_v1200";     names[34] = "a2_v1400";     names[35] = "a2_v1600";
     endtask
 
     task automatic read_parameters();
@@ -183,12 +191,23 @@ module loop_model #(
         q_toggle_neg = values[15]; e_edge = values[16];     e_chop = values[17];
         a2 = values[18];          gbw2 = values[19];        cmp_offset = values[20];
         cmp_delay = values[21];   t_drv = values[22];       temp = values[23];
+        level[0] = 0.0;  level[1] = 0.4;  level[2] = 0.7;  level[3] = 1.0;
+        level[4] = 1.2;  level[5] = 1.4;  level[6] = 1.6;
+        gain_at[0][0] = a1;
+        gain_at[1][0] = a2;
+        for (int k = 1; k < LEVELS; k++) begin
+            gain_at[0][k] = values[23 + k];
+            gain_at[1][k] = values[29 + k];
+        end
 
         // Reject values the equations can't take
         if (!(r_unit > 0.0 && rs > 0.0 && ron_fb > 0.0 && ron_in >= 0.0 && c1 > 0.0 && c2 > 0.0 &&
               r2 > 0.0 && rz2 >= 0.0 && a1 > 0.0 && a2 > 0.0 && gbw1 > 0.0 && gbw2 > 0.0 &&
               vn1 >= 0.0 && vf1_100 >= 0.0 && temp >= 0.0))
             $fatal(1, "loop_model: %s: resistances, capacitances, gains and bandwidths must be positive (rs and ron_fb above 0), noise densities and temp not negative", params_path);
+        for (int k = 1; k < LEVELS; k++)
+            if (!(gain_at[0][k] >= 1.0 && gain_at[1][k] >= 1.0))
+                $fatal(1, "loop_model: %s: the gains at each swing (a1_v..., a2_v...) must be at least 1", params_path);
         if (!(cmp_delay >= 1e-12 && cmp_delay < TICK && t_drv >= 0.0 && t_drv < TICK))
             $fatal(1, "loop_model: %s: cmp_delay must lie within 1 ps to 50 ns and t_drv within 0 to 50 ns", params_path);
     endtask
@@ -346,23 +365,25 @@ module loop_model #(
     // ---- Loop equations --------------------------------------------------------------------
     // States: u = vg + v1 (the C1 pair's differential voltage), v1, w (the C2 pair's), v2.
     // Inputs: i1 (current into the summing nodes, p minus n), ve (OTA1's input error),
-    // ic (the direct path's current into OTA2's summing nodes). A step is x <- phi x + gam in,
-    // exact for inputs held over it. Each switch state has its own phi, since the summing nodes'
-    // load changes while the two taps of the split feedback differ or the second is open, and
-    // each has three step lengths: a whole step, and the parts before and after the fb edge
-    // reaches the switches.
+    // ic (the direct path's current into OTA2's summing nodes), ve2 (OTA2's input error). A step
+    // is x <- phi x + gam in, exact for inputs held over it. Each switch state has its own phi,
+    // since the summing nodes' load changes while the two taps of the split feedback differ or
+    // the second is open, and each has three step lengths: a whole step, and the parts before
+    // and after the fb edge reaches the switches. The OTAs' gains a1 and a2 are their gains at
+    // zero swing; what they lose at a swing enters as the input errors, from the state at each
+    // step's start.
 
     localparam logic [1:0] WHOLE = 2'd0, BEFORE = 2'd1, AFTER = 2'd2;
     localparam logic [2:0] REFERENCE = 3'b111;     // fb = 1 on both taps, as fbsw_edge drives it
 
     real phi [0:7][0:2][0:3][0:3];          // [state][part][row][column]
-    real gam [0:7][0:2][0:3][0:2];
+    real gam [0:7][0:2][0:3][0:3];
     real x [0:3];
     real x_next [0:3];
-    real expo [0:6][0:6];
-    real term [0:6][0:6];
-    real total [0:6][0:6];
-    real scratch [0:6][0:6];
+    real expo [0:7][0:7];
+    real term [0:7][0:7];
+    real total [0:7][0:7];
+    real scratch [0:7][0:7];
 
     task automatic exponentiate();
         real norm, row;
@@ -370,33 +391,33 @@ module loop_model #(
 
         // Scale the exponent below 0.5
         norm = 0.0;
-        for (int i = 0; i < 7; i++) begin
+        for (int i = 0; i < 8; i++) begin
             row = 0.0;
-            for (int j = 0; j < 7; j++) row += (expo[i][j] < 0.0) ? -expo[i][j] : expo[i][j];
+            for (int j = 0; j < 8; j++) row += (expo[i][j] < 0.0) ? -expo[i][j] : expo[i][j];
             if (row > norm) norm = row;
         end
         halvings = 0;
         while (norm > 0.5) begin
             norm /= 2.0;
             halvings++;
-            for (int i = 0; i < 7; i++)
-                for (int j = 0; j < 7; j++) expo[i][j] /= 2.0;
+            for (int i = 0; i < 8; i++)
+                for (int j = 0; j < 8; j++) expo[i][j] /= 2.0;
         end
 
         // Sum the Taylor series
-        for (int i = 0; i < 7; i++)
-            for (int j = 0; j < 7; j++) begin
+        for (int i = 0; i < 8; i++)
+            for (int j = 0; j < 8; j++) begin
                 total[i][j] = (i == j) ? 1.0 : 0.0;
                 term[i][j] = total[i][j];
             end
         for (int k = 1; k <= 20; k++) begin
-            for (int i = 0; i < 7; i++)
-                for (int j = 0; j < 7; j++) begin
+            for (int i = 0; i < 8; i++)
+                for (int j = 0; j < 8; j++) begin
                     scratch[i][j] = 0.0;
-                    for (int m = 0; m < 7; m++) scratch[i][j] += term[i][m] * expo[m][j];
+                    for (int m = 0; m < 8; m++) scratch[i][j] += term[i][m] * expo[m][j];
                 end
-            for (int i = 0; i < 7; i++)
-                for (int j = 0; j < 7; j++) begin
+            for (int i = 0; i < 8; i++)
+                for (int j = 0; j < 8; j++) begin
                     term[i][j] = scratch[i][j] / k;
                     total[i][j] += term[i][j];
                 end
@@ -404,13 +425,13 @@ module loop_model #(
 
         // Square back
         repeat (halvings) begin
-            for (int i = 0; i < 7; i++)
-                for (int j = 0; j < 7; j++) begin
+            for (int i = 0; i < 8; i++)
+                for (int j = 0; j < 8; j++) begin
                     scratch[i][j] = 0.0;
-                    for (int m = 0; m < 7; m++) scratch[i][j] += total[i][m] * total[m][j];
+                    for (int m = 0; m < 8; m++) scratch[i][j] += total[i][m] * total[m][j];
                 end
-            for (int i = 0; i < 7; i++)
-                for (int j = 0; j < 7; j++) total[i][j] = scratch[i][j];
+            for (int i = 0; i < 8; i++)
+                for (int j = 0; j < 8; j++) total[i][j] = scratch[i][j];
         end
     endtask
 
@@ -420,8 +441,8 @@ module loop_model #(
         wp2 = 2.0 * PI * gbw2 / a2;
         k2 = 1.0 / (r2 + rz2);
         g = g_sum[state];
-        for (int i = 0; i < 7; i++)
-            for (int j = 0; j < 7; j++) expo[i][j] = 0.0;
+        for (int i = 0; i < 8; i++)
+            for (int j = 0; j < 8; j++) expo[i][j] = 0.0;
 
         // Write C1 du/dt = i1 - g vg with vg = u - v1
         expo[0][0] = -g / c1;
@@ -439,18 +460,19 @@ module loop_model #(
         expo[2][3] = k2 / c2;
         expo[2][6] = k2 * r2 / c2;
 
-        // Write OTA2 as one pole, vg2 = k2 (rz2 v1 + r2 w - r2 v2 + rz2 r2 ic)
+        // Write OTA2 as one pole on vg2 + ve2, vg2 = k2 (rz2 v1 + r2 w - r2 v2 + rz2 r2 ic)
         expo[3][1] = wp2 * a2 * k2 * rz2;
         expo[3][2] = wp2 * a2 * k2 * r2;
         expo[3][3] = -wp2 * (a2 * k2 * r2 + 1.0);
         expo[3][6] = wp2 * a2 * k2 * rz2 * r2;
+        expo[3][7] = wp2 * a2;
 
-        for (int i = 0; i < 7; i++)
-            for (int j = 0; j < 7; j++) expo[i][j] *= length;
+        for (int i = 0; i < 8; i++)
+            for (int j = 0; j < 8; j++) expo[i][j] *= length;
         exponentiate();
         for (int i = 0; i < 4; i++) begin
             for (int j = 0; j < 4; j++) phi[state][part][i][j] = total[i][j];
-            for (int j = 0; j < 3; j++) gam[state][part][i][j] = total[i][4 + j];
+            for (int j = 0; j < 4; j++) gam[state][part][i][j] = total[i][4 + j];
         end
     endtask
 
@@ -494,6 +516,14 @@ module loop_model #(
             flicker[k] = (vf1_100 > 0.0) ? sigma_pole * gauss() : 0.0;
         end
 
+        // Tabulate the input error that holds each swing
+        for (int o = 0; o < 2; o++) begin
+            error_at[o][0] = 0.0;
+            for (int k = 1; k < LEVELS; k++)
+                error_at[o][k] = error_at[o][k - 1]
+                               + (level[k] - level[k - 1]) * (1.0 / gain_at[o][k - 1] + 1.0 / gain_at[o][k]) / 2.0;
+        end
+
         // Weigh the direct path: it puts back on v2 what the late tap takes from v1
         dac_gain = T / (2.0 * (r_unit + ron_fb) * c1 * r2);
         q_mid = (q_toggle_pos + q_toggle_neg) / 2.0;
@@ -529,21 +559,39 @@ module loop_model #(
         return b ? 1.0 : -1.0;
     endfunction
 
+    // Integrate 1/gain from zero to the swing, 1/gain linear between levels and held past the last
+    function automatic real swing_error(logic second, real v);
+        real size, past, slope;
+        int  k;
+        size = (v < 0.0) ? -v : v;
+        k = 0;
+        while (k < LEVELS - 1 && level[k + 1] <= size) k++;
+        past = size - level[k];
+        if (k == LEVELS - 1) begin
+            slope = 0.0;
+        end else begin
+            slope = (1.0 / gain_at[second][k + 1] - 1.0 / gain_at[second][k]) / (level[k + 1] - level[k]);
+        end
+        size = error_at[second][k] + past / gain_at[second][k] + slope * past * past / 2.0;
+        return (v < 0.0) ? -size : size;
+    endfunction
+
     function automatic real network_current(logic [2:0] state, real x_now, real y_now);
         return (source_gain[state][0] - source_gain[state][1]) * x_now / 2.0
              + (source_gain[state][2] - source_gain[state][3]) * y_now / 2.0;
     endfunction
 
-    task automatic step(logic [2:0] state, logic [1:0] part, real i1, real ve, real ic);
+    task automatic step(logic [2:0] state, logic [1:0] part, real i1, real ve, real ic, real ve2);
         for (int i = 0; i < 4; i++)
             x_next[i] = phi[state][part][i][0] * x[0] + phi[state][part][i][1] * x[1]
                       + phi[state][part][i][2] * x[2] + phi[state][part][i][3] * x[3]
-                      + gam[state][part][i][0] * i1 + gam[state][part][i][1] * ve + gam[state][part][i][2] * ic;
+                      + gam[state][part][i][0] * i1 + gam[state][part][i][1] * ve
+                      + gam[state][part][i][2] * ic + gam[state][part][i][3] * ve2;
         for (int i = 0; i < 4; i++) x[i] = x_next[i];
     endtask
 
     task automatic advance(real t_start);
-        real t, x_now, y_now, swing, sum_now, ve_chop, i_noise, ve, q_fs, edges, peak;
+        real t, x_now, y_now, swing, sum_now, ve_chop, i_noise, ve, ve2, q_fs, edges, peak;
         logic [2:0] old_state, new_state;
         bit toggled;
 
@@ -604,24 +652,27 @@ module loop_model #(
             if (ripple != 0.0) x_now += ripple * $sin(2.0 * PI * RIPPLE_HZ * t);
             sum_now = x_now + y_now;
 
+            // Add what each OTA's gain lost at its present swing
+            ve = ve_chop + x[1] / a1 - swing_error(1'b0, x[1]);
+            ve2 = x[3] / a2 - swing_error(1'b1, x[3]);
+
             // Draw the noise
-            ve = ve_chop;
             i_noise = 0.0;
             if (sigma_ota > 0.0) ve += sigma_ota * gauss();
             if (sigma_res > 0.0) i_noise = sigma_res * gauss();
 
             // Step, splitting the step in which the fb edge reaches the switches
             if (j < step_drv) begin
-                step(old_state, WHOLE, network_current(old_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps_last);
+                step(old_state, WHOLE, network_current(old_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps_last, ve2);
             end else if (j > step_drv) begin
-                step(new_state, WHOLE, network_current(new_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps);
+                step(new_state, WHOLE, network_current(new_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps, ve2);
             end else begin
-                step(old_state, BEFORE, network_current(old_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps_last);
+                step(old_state, BEFORE, network_current(old_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps_last, ve2);
                 if (edges > 0.0) begin
                     q_fs = sum_now / r_unit * T;
                     x[0] += edges * (e_edge / 2.0) * q_fs / c1;
                 end
-                step(new_state, AFTER, network_current(new_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps);
+                step(new_state, AFTER, network_current(new_state, x_now, y_now) + i_noise, ve, -dac_gain * sum_now * taps, ve2);
             end
         end
 

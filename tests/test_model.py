@@ -166,6 +166,26 @@ def test_twotap_takes_the_ripple_out(tmp_path):
     assert rise[1] < 3.0
 
 
+# ---- Gains that fall with swing ------------------------------------------------------------
+
+def test_saturated_second_stage_clips_v2(tmp_path):
+    clipped = tmp_path / "clipped.params"
+    lines = []
+    for line in IDEAL.read_text(encoding="ascii").splitlines():
+        if line.startswith("a2_v") and not line.startswith("a2_v400 "):
+            line = line.split()[0] + " 1"
+        lines.append(line)
+    clipped.write_text("\n".join(lines) + "\n", encoding="ascii")
+    found = {}
+    for name, params in (("flat", IDEAL), ("clipped", clipped)):
+        bits, stdout = run_model(tmp_path, f"+params={params}", "+x_mv=427.5", "+y_mv=22.5", "+periods=16384")
+        found[name] = sinc2(bits, 1024), peaks(stdout)[1]
+        print(f"{name}: density {found[name][0]:.6f} against 0.9, settled |v2| {found[name][1]:.3f} V")
+    assert found["flat"][1] > 0.75
+    assert found["clipped"][1] < 0.65
+    assert abs(found["clipped"][0] - 0.9) < 1e-3
+
+
 # ---- The parameter file ------------------------------------------------------------------
 
 def typical_lines():
@@ -173,7 +193,7 @@ def typical_lines():
 
 
 @pytest.mark.parametrize("case", ["missing file", "unknown name", "missing name", "unparsed line",
-                                  "trailing word", "twice", "no plusarg"])
+                                  "trailing word", "twice", "gain under one", "no plusarg"])
 def test_parameter_file_faults_fail(tmp_path, case):
     lines = typical_lines()
     path = tmp_path / "case.params"
@@ -187,6 +207,8 @@ def test_parameter_file_faults_fail(tmp_path, case):
         lines = [line + " ohm" if line.startswith("rs ") else line for line in lines]
     elif case == "twice":
         lines.append("c1 20e-12")
+    elif case == "gain under one":
+        lines = [line.split()[0] + " 0.5" if line.startswith("a2_v1600") else line for line in lines]
     if case != "missing file":
         path.write_text("\n".join(lines) + "\n", encoding="ascii")
     args = [] if case == "no plusarg" else [f"+params={path}"]

@@ -5,27 +5,25 @@ import os
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import density
 import model_bench
+import spectrum
 from model_bench import BENCHES, BenchError, ROOT, say
 
+# The window of both sides: 128 periods after mod_g1's 32 settling periods, half of mod_g1's 256 (the
+# issue allows a shorter window when both sides use it). Over 20 noise seeds of the model at each
+# corner the density over it stays within 0.0012 of the ideal (design notes, note 46).
 SETTLE = density.SETTLE
-WINDOW = density.WINDOW
+WINDOW = 128
 
 
 def model_density(path):
     """sinc2 density of a model bitstream (1 or 0 a line) over the transistor bench's window."""
-    bits = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if line.strip() not in ("0", "1"):
-            raise BenchError(f"{path}:{number}: not a bit: {line.strip()!r}")
-        bits.append(1 if line.strip() == "1" else -1)
     try:
-        return density.density(bits, SETTLE, WINDOW)
-    except density.DensityError as error:
-        raise BenchError(f"{path}: {error}")
+        return density.density(list(spectrum.read_bits(str(path))), SETTLE, WINDOW)
+    except (spectrum.SpectrumError, density.DensityError) as error:
+        raise BenchError(f"model bits: {error}")
 
 
 def main():
@@ -40,15 +38,15 @@ def main():
         if not binary.is_file():
             raise BenchError(f"{binary} not built (make model)")
 
-        # Start the transistor run: mod_g1's circuit and window, in a folder of its own
+        # Start the transistor run: mod_g1's circuit to the window's end, in a folder of its own
         folder = work / "transistors"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(model_bench.compose(BENCHES / "mod_g1.sp", header, netlist))
+        (folder / "run.sp").write_text(model_bench.compose(BENCHES / "model" / "agree_tran.sp", header, netlist))
         log = open(folder / "run.log", "w")
         start = time.time()
         spice = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                  stderr=subprocess.STDOUT)
-        say("transistor run started (mod_g1's deck)")
+        say("transistor run started (agree_tran.sp, mod_g1's circuit)")
 
         # Characterise the blocks at this corner while it runs, then run the model
         try:

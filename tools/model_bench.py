@@ -19,6 +19,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 COSIM_DELAY = 0.3e-9
 # sensor source resistance per pin in the whole-circuit benches
 SOURCE_RESISTANCE = 1e3
+# differential output swings of the model's gain tables, millivolts (model/loop.sv's LEVEL)
+SWING_LEVELS_MV = (400, 700, 1000, 1200, 1400, 1600)
 # nets of ota1 past all three choppers: a device on them keeps its 1/f noise
 UNCHOPPED_NETS = {"sp", "sn", "ap", "an", "up", "un", "out1p", "out1n", "cmc", "ed", "et", "cms"}
 CHOPPER_GATES = {"ph1", "ph2", "ph1b", "ph2b"}
@@ -184,6 +186,26 @@ def noise_split(work, header, netlist, devices):
     return vn_nv * 1e-9, math.sqrt(power) / gain
 
 
+def swing_gains(put, prefix, deck, work, header, netlist):
+    """An OTA's DC gain at each swing of the table; a swing that its bench can't hold is saturated."""
+    name = deck.stem
+    figures, _ = run_deck(name, deck, work, header, netlist)
+    held = True
+    for level in SWING_LEVELS_MV:
+        tag = level // 10
+        reached = figures.get(f"reached_{tag}")
+        if reached not in (0.0, 1.0):
+            raise BenchError(f"{name}: no reached_{tag}")
+
+        # Saturate every swing from the first one that the bench could not hold
+        held = held and reached == 1.0
+        if not held:
+            put(f"{prefix}_v{level}", 1.0, f"model/{deck.name}: {level} mV not held, taken as saturated (gain 1)")
+            continue
+        (gain_db,) = need(figures, [f"dc_gain_db_{tag}"], name)
+        put(f"{prefix}_v{level}", max(1.0, 10 ** (gain_db / 20)), f"model/{deck.name}, dc_gain_db_{tag}")
+
+
 def characterise(work, header, netlist, corner):
     """Every parameter of the model at this corner, each with the block run that gave it."""
     params = {}
@@ -209,6 +231,7 @@ def characterise(work, header, netlist, corner):
     gain_db, gbw_mhz = need(figures, ["dc_gain_db", "gbw_mhz"], "ota1_ol")
     put("a1", 10 ** (gain_db / 20), "ota1_ol.sp, dc_gain_db")
     put("gbw1", gbw_mhz * 1e6, "ota1_ol.sp, gbw_mhz")
+    swing_gains(put, "a1", BENCHES / "model" / "ota1_swing.sp", work, header, netlist)
 
     figures, _ = run_deck("ota1_offset", BENCHES / "model" / "ota1_offset.sp", work, header, netlist)
     vos1, vos1_res, v1_mv = need(figures, ["vos1", "vos1_res", "v1_mv"], "ota1_offset")
@@ -240,6 +263,7 @@ def characterise(work, header, netlist, corner):
     # The loop's crossover over its feedback factor at high frequency, R2/(R2 + Rz2) with C2 a short
     put("a2", 10 ** (gain2_db / 20), "ota2_loop.sp, dc_gain_db")
     put("gbw2", ugf_mhz * 1e6 * (r2 + rz2) / r2, "ota2_loop.sp, ugf_mhz over R2/(R2 + Rz2)")
+    swing_gains(put, "a2", BENCHES / "model" / "ota2_swing.sp", work, header, netlist)
 
     figures, _ = run_deck("comp", BENCHES / "comp.sp", work, header, netlist)
     delay_ns, offset_mv = need(figures, ["delay_ns", "offset_mv"], "comp")

@@ -23,6 +23,7 @@ def say(message):
     print(f"records: {message}", file=sys.stderr, flush=True)
 
 
+SWINGS_MV = (400, 700, 1000, 1200, 1400, 1600)     # the model's gain tables
 PEAKS = re.compile(r"\|v1\| up to ([0-9.eE+-]+) V and \|v2\| up to ([0-9.eE+-]+) V after them")
 # terms that the budget removes one at a time: name, then the parameters set and to what
 # ("e_edge" means the corner's own e_edge, which leaves no chop charge that follows the current)
@@ -32,6 +33,7 @@ BUDGET = [
     ("OTA1 unchopped 1/f noise", {"vf1_100": "0"}),
     ("chop charge that follows the current", {"e_chop": "e_edge"}),
     ("chop charge per toggle at fixed v1", {"q_toggle_pos": "0", "q_toggle_neg": "0"}),
+    ("OTA gains falling with swing", {**{f"a1_v{v}": "a1" for v in SWINGS_MV}, **{f"a2_v{v}": "a2" for v in SWINGS_MV}}),
 ]
 
 
@@ -232,12 +234,24 @@ def write_tables(out, table, lin, sndr, taps, terms, seeds, corners, periods_lin
               "four periods earlier, with the direct path into the second integrator (model/loop.sv,",
               "+twotap=1). The ripple rise is the in-band floor with the 10 mV ripple on X over the",
               "floor without it; the peaks are of the differential integrator outputs after the first",
-              "1024 periods. The model has no swing limit.", "",
+              "1024 periods. Each OTA's gain falls with its swing as in the table below.", "",
               "| corner | taps | level (dBFS) | SNDR (dB) | ripple rise (dB) | peak v1 (V) | peak v2 (V) |",
               "|---|---|---|---|---|---|---|"]
     for corner, count, level, value, rise, (v1, v2) in taps:
         rise_text = f"{rise:.1f}" if rise is not None else ""
         lines.append(f"| {corner} | {count + 1} | {level} | {value:.1f} | {rise_text} | {v1:.2f} | {v2:.2f} |")
+    lines += ["", "## OTA gains against swing", "",
+              "DC gain in dB at each differential output swing, from the model bench's ota1_swing and",
+              "ota2_swing runs in each parameter file. 0 dB marks a swing that the bench could not hold,",
+              "which the model takes as saturated.", "",
+              "| corner | OTA | 0 V | " + " | ".join(f"{v / 1000:g} V" for v in SWINGS_MV) + " |",
+              "|---|---|---|" + "---|" * len(SWINGS_MV)]
+    for corner, params in corners.items():
+        values = read_params(params)
+        for ota in ("a1", "a2"):
+            gains = [float(values[ota])] + [float(values[f"{ota}_v{v}"]) for v in SWINGS_MV]
+            lines.append(f"| {corner} | {'OTA1' if ota == 'a1' else 'OTA2'} | "
+                         + " | ".join(f"{20 * math.log10(g):.1f}" for g in gains) + " |")
     lines += ["", f"## Budget at -6 dBFS ({periods_sndr} periods a record)", "",
               "SNDR at gain one with one term of the parameter file removed at a time (one tap).", "",
               "| corner | term removed | SNDR (dB) |", "|---|---|---|"]

@@ -71,18 +71,19 @@ figure is a row set at typical alone. Nothing here comes from a model.
 | offset_scale: the offset bench's scale (0.009 .. 0.011) | offset_scale | 0.009999 | — |
 
 The model's rows come from the model bench, which simulates the blocks at the corner (ota1
-extracted) and runs the model on their figures; the agreement bench runs mod_g1's whole circuit
-beside the model. The runs are `make datasheet` (model), `signoff sim ... agree` at each corner
-and `signoff sim ... seq_bench seq_flow`, all of 2026-12-23 on the tree that this README comes
-with; docs/datasheet.md names them.
+extracted) and runs the model on their figures; the agreement bench runs mod_g1's circuit beside
+the model and compares 128 periods after 32. The runs are `make datasheet` (model) and
+`signoff sim ... agree` at each corner and `make seq_bench`, all of 2026-12-24 on the tree that
+this README comes with, and `signoff sim ... seq_flow` of 2026-12-23 (rtl/seq.sv has not changed
+since); docs/datasheet.md names them.
 
 | row (limit) | bench | figure | source |
 |---|---|---|---|
-| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 90.4 / 88.9 / 91.2 dB | model |
-| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 88.9 dB | model |
-| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 29.1 / 27.8 / 34.3 dB | model |
-| model_agreement: model minus transistors (±0.005) | agree | 0.00036 / 0.00073 / −0.00036 | model and extracted |
-| seq_failures / seq_checks / seq_reset_unknowns | seq_bench | 0 / 349233 / 0 | model and RTL, Icarus |
+| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 91.6 / 88.4 / 91.2 dB | model |
+| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 88.4 dB | model |
+| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 32.7 / 24.9 / 33.4 dB | model |
+| model_agreement: model minus transistors (±0.005) | agree | 0.00048 / 0.00000 / 0.00096 | model and extracted |
+| seq_failures / seq_checks / seq_reset_unknowns | seq_bench | 0 / 349201 / 0 | model and RTL, Icarus |
 | seq_route_violations / seq_slack_slow / seq_slack_fast | seq_flow | 0 / 0.42 ns / 0.12 ns | routed sky130hd |
 
 The power row is set at typical; the schematic runs gave 0.542 and 0.711 mW at ss_cold and ff_hot.
@@ -140,6 +141,7 @@ Runs outside CI, each recorded in docs/ with its failures:
     make model_deadband PARAMS=FILE   # the model swept through X = Y (docs/model-deadband.md)
     make crossings        # each block's shortest bench at the crossings (docs/crossings.md)
     make ota1_chop        # OTA1's chop charge at three corners (design review R2)
+    make ota_swing        # each OTA's DC gain against output swing at three corners (the model's gain tables)
 
 `make seq_bench` and `make seq_flow` run the sequencer's bench and its stock-flow script alone.
 CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.

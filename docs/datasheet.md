@@ -61,10 +61,12 @@ column says whether a figure comes from the model, the schematic or the extracte
 
 - run A: the whole `signoff run signoff/cascaderatio.toml` of commit 3d32f10 (transistors, ota1
   extracted);
-- run B: `make datasheet` on 2026-12-23 (the model bench at three corners, its parameters from its
-  own block simulations with ota1 extracted; the long records; OTA1's loop curves);
-- run C: `signoff sim signoff/cascaderatio.toml agree` at each corner on 2026-12-23;
-- run D: `signoff sim signoff/cascaderatio.toml seq_bench seq_flow` on 2026-12-23.
+- run B: `make datasheet` on 2026-12-24 (the model bench at three corners, its parameters from its
+  own block simulations with ota1 extracted, each OTA's gain against swing among them; the long
+  records; OTA1's loop curves);
+- run C: `signoff sim signoff/cascaderatio.toml agree` at the three corners on 2026-12-24;
+- run D: `make seq_bench` on 2026-12-24, and `signoff sim signoff/cascaderatio.toml seq_flow` on
+  2026-12-23 (rtl/seq.sv unchanged since).
 
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
@@ -78,11 +80,11 @@ column says whether a figure comes from the model, the schematic or the extracte
 | OTA1 DC gain | | ≥ 66 dB | 101.8 / 105.3 / 91.6 dB | extracted, run A |
 | OTA1 phase margin | in its integrator | ≥ 55° | 94.5 / 107.6 / 82.8° | extracted, run A |
 | OTA1 input noise | 100 kHz, chopper static (an estimate from .noise) | ≤ 30 nV/√Hz | 20.0 nV/√Hz | extracted, run A |
-| SNDR | −6 dBFS sine, gain one, 1 kHz band, 2^17 periods | ≥ 84 dB | 90.4 / 88.9 / 91.2 dB | model, run B |
-| SNDR, stretch | the same | ≥ 90 dB | 90.4 / 88.9 / 91.2 dB (missed at ss_cold) | model, run B |
-| ripple rise, stretch | 10 mV at 156.25 kHz on X, against no ripple | ≤ 3 dB | 29.1 / 27.8 / 34.3 dB (missed) | model, run B |
-| model against transistors | X = 300, Y = 150 mV, gain one, mod_g1's window | ±0.005 | 0.00036 / 0.00073 / −0.00036 | model and extracted, run C |
-| sequencer bench | around the model, in Icarus | 0 failures, ≥ 1000 checks | 0 failures in 349233 checks | run D |
+| SNDR | −6 dBFS sine, gain one, 1 kHz band, 2^17 periods | ≥ 84 dB | 91.6 / 88.4 / 91.2 dB | model, run B |
+| SNDR, stretch | the same | ≥ 90 dB | 91.6 / 88.4 / 91.2 dB (missed at ss_cold) | model, run B |
+| ripple rise, stretch | 10 mV at 156.25 kHz on X, against no ripple | ≤ 3 dB | 32.7 / 24.9 / 33.4 dB (missed) | model, run B |
+| model against transistors | X = 300, Y = 150 mV, gain one, 128 periods after 32 | ±0.005 | 0.00048 / 0.00000 / 0.00096 | model and extracted, run C |
+| sequencer bench | around the model, in Icarus | 0 failures, ≥ 1000 checks | 0 failures in 349201 checks | run D |
 | sequencer reset | outputs unknown after reset, Icarus | 0 | 0 | run D |
 | sequencer, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.42 ns (slow), 0.12 ns (fast) | run D |
 
@@ -114,8 +116,8 @@ The drawn core: ota1 with its choppers, chop driver and CMFB, 128.9 × 109.2 µm
 
 ## SNDR against level and the dead band
 
-On the model (run B, docs/model-records.md), SNDR at gain one rises from 85.5 / 82.5 / 85.1 dB at
-−12 dBFS to 96.3 / 94.0 / 95.3 dB at −1 dBFS. Below −20 dBFS it falls faster than the level
+On the model (run B, docs/model-records.md), SNDR at gain one rises from 83.9 / 82.6 / 85.0 dB at
+−12 dBFS to 95.5 / 93.4 / 95.1 dB at −1 dBFS. Below −20 dBFS it falls faster than the level
 (about 26 dB at −60 dBFS at tt), because the in-band error from the chop charges does not scale
 with the signal. A sweep through X = Y at tt (docs/model-deadband.md, `make model_deadband`) shows
 the density held within 2e-5 of zero from ratio 0 to 1e-4: a dead band about 1e-4 wide, which
@@ -126,14 +128,17 @@ the same sweep without the chop charges does not show.
 The 10 mV ripple at 156.25 kHz on X enters the reference, so the bitstream's shaped noise near
 fs/8 folds into the band and the in-band floor rises by about 30 dB at every corner. On the
 model, feeding half of each feedback unit from the bit four periods earlier, with a direct path
-into the second integrator, cancels the fold: 1.6 / 1.3 / 1.8 dB of rise, with SNDR 91.2 / 89.5 /
-90.8 dB against 90.4 / 88.9 / 91.2 dB with one tap (`make model_records`, docs/model-records.md,
-the corners' parameters from run B's model bench). It widens the integrators' swings, to 1.45 V on
-v1 and 1.64 V on v2 (differential) at −1 dBFS at ff_hot, and the model holds no swing limit. The
-two-tap feedback is not built on transistors in this release, so the ripple row is printed as
+into the second integrator, cancels the fold: −0.4 / 0.8 / 2.3 dB of rise, with SNDR 90.3 / 89.4 /
+91.1 dB against 91.6 / 88.4 / 91.2 dB with one tap (run B, docs/model-records.md; the noise seeds
+alone move SNDR by about 2 dB). It widens the integrators' swings, to 1.48 V on v1 at −1 dBFS at
+ff_hot, where OTA1 still has 83.5 dB of gain at 1.4 V. OTA2 can't swing past about 0.75 to
+0.97 V (differential), because the wells of its output short's PMOS devices sit on the outputs,
+and the model takes that clamp from its swing bench. The two-tap feedback is not built on
+transistors in this release, so the ripple row is printed as
 missed: expect the bitstream's in-band floor to rise by about 30 dB when the sensor's excitation
 carries a ripple at fs/8, and filter the excitation if your application needs the full SNDR.
 
-At ss_cold the model's SNDR of 88.9 dB misses the 90 dB stretch row. The chop charge that follows
-the integrating current costs about 4 dB there (93.1 dB without it, in the same records), and the
-noise seeds 1 to 6 give 88.1 to 90.1 dB for the same record.
+At ss_cold the model's SNDR of 88.4 dB misses the 90 dB stretch row. The chop charge that follows
+the integrating current costs about 4.6 dB there (93.0 dB without it, in the same records), and the
+noise seeds 1 to 6 give 88.4 to 90.6 dB for the same record. That charge grows as the supply
+falls (design notes, note 48), so it is set by the chopper's drive at 1.62 V.

@@ -255,3 +255,42 @@ was its schematic or its extracted layout.
     b332559 passed in 98 minutes (`make test` 5873 s, the sign-off's spec step 4692 s), against the
     specification's aim of 30 minutes and the hard limit of 120: the aim is missed on this
     machine. Design review R10's 10 minutes a run stays missed.
+46. **CI still three times its 30-minute aim.** `.ci/run` took 93 minutes when the model's work
+    landed (stop 9). A whole-circuit transient spends most of its time loading devices: a 40 µs
+    piece of mod_g1 at tt (its run.sp cut short, with `rusage all`) took 158 s, 112 s of it in
+    the load, at about 1300 accepted points a microsecond. Three ways to speed the transient
+    itself were tried on mod_g1 at tt and none is kept. KLU took the whole run from 16.8 to 14.5
+    minutes and moved the density by 6e-4. `set xtrtol=7`, which gives the XSPICE run ngspice's
+    own trtol in place of 1, cut the points by a third, but two comparator decisions came out
+    wrong (mod_g1_decisions 2, where the row asks 0). A 2 ns step ceiling in reset.sp made its
+    21 runs three times faster but moved v1_left at tt from 0.107 to 0.512 mV, so its 0.5 ns
+    ceiling stays. Kept: the agree bench runs its own transistor deck
+    (benches/model/agree_tran.sp) to the 160th strobe, and both sides compare over the 128
+    periods after 32. Over 20 noise seeds of the model the density over that window stays
+    within 0.0011 / 0.0011 / 0.0008 of 1/3 (tt / ss_cold / ff_hot), against the row's 0.005.
+    agree gave 0.00048 / 0.00000 / 0.00096 with the model of note 47 (`signoff sim ... agree` at
+    the three corners side by side, 2026-12-24). The aim stays missed (signoff/pending, ci_time).
+47. **OTA2's swing stops at a junction drop, and the model had no swing at all.** The model took
+    each OTA as linear, so the two-tap figures of note 43 said nothing of what the swings cost.
+    ota1_swing and ota2_swing (benches/model/, run by the model bench at each corner and by
+    `make ota_swing`) hold the differential output at 0 to 1.6 V through the benches' servo and
+    read the DC gain there. OTA1 keeps within 2.7 dB of its zero-swing gain up to 1.0 V at every
+    corner and falls to 83.3 / 57.9 / 83.6 dB at 1.4 V (tt / ss_cold / ff_hot, ota1 extracted).
+    OTA2 can't be held past 0.87 / 0.97 / 0.75 V, and its gain falls from 44.3 dB to 35.2 dB at
+    0.7 V at tt and to 7.6 dB at ff_hot. Cause: rcint2's output short has its PMOS devices'
+    wells on out2p (MROP1) and out2n (MROP2), so about a junction drop of v2 forward-biases one
+    drain junction (8.5 uA at 0.87 V at tt). Fix in the model: a gain table for each OTA
+    (a1_v400 .. a2_v1600 in the parameter file), with a swing that the bench can't hold taken as
+    gain 1. The model integrates 1/gain from zero to the present swing and adds what the gain
+    lost to each OTA's input error at every step. With the tables the model bench gives SNDR
+    91.6 / 88.4 / 91.2 dB and a ripple rise of 32.7 / 24.9 / 33.4 dB (`make datasheet` of
+    2026-12-24). The circuit keeps its wells on the outputs, since they hold the short's
+    resistance low at ss_cold for reset_v2, and the comparator reads only v2's sign.
+48. **The SNDR stretch at ss_cold, the chop charge's cause narrowed.** Note 44 traced the 88.9 dB
+    to the chop charge that follows the integrating current (fbsw_edge's e_chop - e). Two scratch
+    runs of fbsw_edge, not kept, split it. With VDD at 1.8 V in place of 1.62 V at ss_cold
+    (`--at vdd=1.8`) e_chop fell from 1.10e-3 to 7.3e-4. With OTA1's bias doubled (the bias
+    cell's MN1 at W = 8 um, a copy of the tree) it moved from 5.7e-4 to 6.8e-4 at tt and from
+    1.10e-3 to 1.00e-3 at ss_cold. The charge follows the chopper's drive at the low supply,
+    not OTA1's transconductance, so the fix lies in the drawn core's chop driver or chopper
+    switches. Not attempted in this work, and the stretch row stays printed missed.
