@@ -19,7 +19,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 COSIM_DELAY = 0.3e-9
 # sensor source resistance per pin in the whole-circuit benches
 SOURCE_RESISTANCE = 1e3
-# differential output swings of the model's gain tables, millivolts (model/loop.sv's LEVEL)
+# differential output swings of the model's gain tables, millivolts (model/loop.sv's level table)
 SWING_LEVELS_MV = (400, 700, 1000, 1200, 1400, 1600)
 # nets of ota1 past all three choppers: a device on them keeps its 1/f noise
 UNCHOPPED_NETS = {"sp", "sn", "ap", "an", "up", "un", "out1p", "out1n", "cmc", "ed", "et", "cms"}
@@ -203,7 +203,10 @@ def swing_gains(put, prefix, deck, work, header, netlist):
             put(f"{prefix}_v{level}", 1.0, f"model/{deck.name}: {level} mV not held, taken as saturated (gain 1)")
             continue
         (gain_db,) = need(figures, [f"dc_gain_db_{tag}"], name)
-        put(f"{prefix}_v{level}", max(1.0, 10 ** (gain_db / 20)), f"model/{deck.name}, dc_gain_db_{tag}")
+        if gain_db < 0:
+            put(f"{prefix}_v{level}", 1.0, f"model/{deck.name}, dc_gain_db_{tag} below 0 dB, taken as gain 1")
+        else:
+            put(f"{prefix}_v{level}", 10 ** (gain_db / 20), f"model/{deck.name}, dc_gain_db_{tag}")
 
 
 def characterise(work, header, netlist, corner):
