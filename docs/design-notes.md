@@ -269,7 +269,10 @@ was its schematic or its extracted layout.
     periods after 32. Over 20 noise seeds of the model the density over that window stays
     within 0.0011 / 0.0011 / 0.0008 of 1/3 (tt / ss_cold / ff_hot), against the row's 0.005.
     agree gave 0.00048 / 0.00000 / 0.00096 with the model of note 47 (`signoff sim ... agree` at
-    the three corners side by side, 2026-12-24). The aim stays missed (signoff/pending, ci_time).
+    the three corners side by side, 2026-12-24). It did not shorten CI: `.ci/run` on a clean clone
+    of 6e2981a took 103 minutes (spec step 4677 s). The path that sets it is the first wave of
+    whole-circuit runs and then mod_ovl, which signoff starts only after the locked rows' runs
+    because its row is the project's own. The aim stays missed (signoff/pending, ci_time).
 47. **OTA2's swing stops at a junction drop, and the model had no swing at all.** The model took
     each OTA as linear, so the two-tap figures of note 43 said nothing of what the swings cost.
     ota1_swing and ota2_swing (benches/model/, run by the model bench at each corner and by
