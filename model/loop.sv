@@ -45,6 +45,7 @@ module loop_model #(
     real level [LEVELS];                    // volts differential
     real gain_at [2][LEVELS];               // [OTA1, OTA2][level]: DC gain at that output swing
     real error_at [2][LEVELS];              // input error that holds each swing
+    real slope_at [2][LEVELS];              // change of 1/gain a volt above each swing
 
     function automatic int name_index(string name);
         for (int k = 0; k < NAMES; k++)
@@ -516,12 +517,15 @@ module loop_model #(
             flicker[k] = (vf1_100 > 0.0) ? sigma_pole * gauss() : 0.0;
         end
 
-        // Tabulate the input error that holds each swing
+        // Tabulate the input error that holds each swing, and 1/gain's slope above it
         for (int o = 0; o < 2; o++) begin
             error_at[o][0] = 0.0;
             for (int k = 1; k < LEVELS; k++)
                 error_at[o][k] = error_at[o][k - 1]
                                + (level[k] - level[k - 1]) * (1.0 / gain_at[o][k - 1] + 1.0 / gain_at[o][k]) / 2.0;
+            for (int k = 0; k < LEVELS - 1; k++)
+                slope_at[o][k] = (1.0 / gain_at[o][k + 1] - 1.0 / gain_at[o][k]) / (level[k + 1] - level[k]);
+            slope_at[o][LEVELS - 1] = 0.0;
         end
 
         // Weigh the direct path: it puts back on v2 what the late tap takes from v1
@@ -561,18 +565,13 @@ module loop_model #(
 
     // Integrate 1/gain from zero to the swing, 1/gain linear between levels and held past the last
     function automatic real swing_error(logic second, real v);
-        real size, past, slope;
+        real size, past;
         int  k;
         size = (v < 0.0) ? -v : v;
         k = 0;
         while (k < LEVELS - 1 && level[k + 1] <= size) k++;
         past = size - level[k];
-        if (k == LEVELS - 1) begin
-            slope = 0.0;
-        end else begin
-            slope = (1.0 / gain_at[second][k + 1] - 1.0 / gain_at[second][k]) / (level[k + 1] - level[k]);
-        end
-        size = error_at[second][k] + past / gain_at[second][k] + slope * past * past / 2.0;
+        size = error_at[second][k] + past / gain_at[second][k] + slope_at[second][k] * past * past / 2.0;
         return (v < 0.0) ? -size : size;
     endfunction
 
