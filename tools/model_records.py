@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import spectrum
+from model_bench import SWING_LEVELS_MV as SWINGS_MV
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE_MV = 450.0
@@ -23,7 +24,6 @@ def say(message):
     print(f"records: {message}", file=sys.stderr, flush=True)
 
 
-SWINGS_MV = (400, 700, 1000, 1200, 1400, 1600)     # the model's gain tables
 PEAKS = re.compile(r"\|v1\| up to ([0-9.eE+-]+) V and \|v2\| up to ([0-9.eE+-]+) V after them")
 # terms that the budget removes one at a time: name, then the parameters set and to what
 # ("e_edge" means the corner's own e_edge, which leaves no chop charge that follows the current)
