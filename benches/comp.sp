@@ -19,7 +19,7 @@ comp: the comparator's decision delay at 1 mV, its offset from slow ramps, and i
 * maximum across the regeneration and the trapezoidal rule resolves the latch by its history, not by
 * its input (decisions inverted or alternating at any input within +-12 mV). chgtol = 10 aC and
 * trtol = 1 let the step follow the latch; checked against a 2 ps fixed-step run.
-.options chgtol=1e-17 trtol=1 num_threads=1
+.options chgtol=1e-17 trtol=1 num_threads=1 klu
 vdd vdd 0 {vdd}
 vmc vdd vddc 0
 iib vdd ibias 10u

@@ -5,9 +5,10 @@ mod_fs: whole modulator on transistors, X = 50 mV, Y = 400 mV, gain one: density
 * decisions against the sign of its input over the same window.
 .param xin=0.05 yin=0.4 rng=0
 .include inc/mod_circuit.spice
+.include inc/mod_logic.spice
 .control
 .include inc/mod_run.spice
 .include inc/mod_decisions.spice
-rusage totaltime
+rusage all
 .endc
 .end

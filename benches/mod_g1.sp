@@ -5,6 +5,7 @@ mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: densit
 * decisions against the sign of its input over the same window.
 .param xin=0.3 yin=0.15 rng=0
 .include inc/mod_circuit.spice
+.include inc/mod_logic.spice
 .control
 .include inc/mod_run.spice
 * Supply power over the measured window: VDD's current includes ibias and every cell's drivers.
@@ -12,6 +13,6 @@ meas tran iavg avg vdd#branch from=$&t_first to=$&t_last
 let power_mw = -iavg*vdd_end*1000
 print power_mw
 .include inc/mod_decisions.spice
-rusage totaltime
+rusage all
 .endc
 .end

@@ -5,9 +5,10 @@ mod_g4: whole modulator on transistors, X = 240 mV, Y = 210 mV, gain four: densi
 * decisions against the sign of its input over the same window.
 .param xin=0.24 yin=0.21 rng=1
 .include inc/mod_circuit.spice
+.include inc/mod_logic.spice
 .control
 .include inc/mod_run.spice
 .include inc/mod_decisions.spice
-rusage totaltime
+rusage all
 .endc
 .end

@@ -2,18 +2,19 @@ mod_ovl: whole modulator on transistors, gain four beyond full scale, then back 
 * X = 300 mV, Y = 150 mV asks a density of 4/3 at gain four. The post script reads strobes 81..336.
 .param xin=0.3 yin=0.15 rng=1
 .include inc/mod_circuit.spice
+.include inc/mod_logic.spice
 .control
 set num_threads=1
 
-* Turn each sensor source into a PWL that steps at 51.75 us with a 1 ns edge. The sequencer's
-* period 0 starts 100 ns after rst_n rises and rst_int falls at tick 1 of period 4 (13.35 us), so
-* the change comes 48 periods later, 50 ns before the 49th strobe. X keeps its ripple, sampled
+* Turn each sensor source into a PWL that steps at 51.8 us with a 1 ns edge. The sequencer's
+* period 0 starts at 10.15 us and rst_int falls at tick 1 of period 4 (13.4 us), so the change
+* comes 48 periods later, 50 ns before the 49th strobe. X keeps its ripple, sampled
 * every 50 ns.
 let x_new = 0.24
 let y_new = 0.21
 let x_old = @vxp[dc] - @vxn[dc]
 let y_old = @vyp[dc] - @vyn[dc]
-let t_change = 51.75u
+let t_change = 51.8u
 let dt = 50n
 let k = floor(t_change/dt + 0.5)
 let np = floor(284u/dt + 0.5) + 2
@@ -60,13 +61,13 @@ let thr = vdd_end/2
 meas tran t_rst when v(rst_int)=$&thr fall=1
 meas tran t_48 when v(bs_strobe)=$&thr rise=48
 meas tran t_49 when v(bs_strobe)=$&thr rise=49
-meas tran x_before find v(xp) at=51.7u
-meas tran x_after find v(xp) at=51.8u
+meas tran x_before find v(xp) at=51.75u
+meas tran x_after find v(xp) at=51.85u
 let x_step_mv = (x_before - x_after)*1e3
 print t_rst t_48 t_49 x_step_mv
 let timing_ok = 1
-if abs(t_rst - 13.35u) gt 20n
-  echo "mod_ovl: rst_int did not fall at 13.35 us, so the change is not 48 periods after the reset"
+if abs(t_rst - 13.4u) gt 20n
+  echo "mod_ovl: rst_int did not fall at 13.4 us, so the change is not 48 periods after the reset"
   let timing_ok = 0
 end
 if t_48 gt t_change or t_49 lt t_change
@@ -77,10 +78,10 @@ end
 * Read how far the overload drove both integrators
 let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
-meas tran v1_ovl_max max v1 from=14u to=51.75u
-meas tran v1_ovl_min min v1 from=14u to=51.75u
-meas tran v2_ovl_max max v2 from=14u to=51.75u
-meas tran v2_ovl_min min v2 from=14u to=51.75u
+meas tran v1_ovl_max max v1 from=14u to=51.8u
+meas tran v1_ovl_min min v1 from=14u to=51.8u
+meas tran v2_ovl_max max v2 from=14u to=51.8u
+meas tran v2_ovl_min min v2 from=14u to=51.8u
 
 * Write the bitstream only where the timing holds: density.py then fails on a missing file
 if timing_ok eq 1
@@ -89,6 +90,6 @@ end
 meas tran t_first when v(bs_strobe)=$&thr rise=81
 meas tran t_last when v(bs_strobe)=$&thr rise=336
 .include inc/mod_decisions.spice
-rusage totaltime
+rusage all
 .endc
 .end

@@ -1,10 +1,18 @@
 startup: whole circuit from a supply ramp with no initial conditions
-* VDD ramps 0 -> vdd in 5 us; the sequencer releases reset at 10 us and the loop runs at
+* VDD ramps 0 -> vdd in 5 us; rst_n rises at 10.0125 us and the loop runs at
 * X = 300 mV, Y = 150 mV, gain one. Figure: time from 90 % supply until the bias (the reference
 * diode and both common-mode references) and the output common modes of both OTAs stay within
 * 10 mV of their final values (the mean over 36..40 us), each taken as its mean over a clock period.
 .param xin=0.3 yin=0.15 rng=0
 .include inc/mod_circuit.spice
+
+* Run clk20 as an analog pin here: a 1 ns edge through 50 Ohm into the pin's load. The density
+* runs give the sequencer a digital clock (inc/seq.spice), so this bench alone runs the pin's edge.
+vclk sclk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk sclk clk20 50
+cclk clk20 0 0.2p
+xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
+.include inc/seq.spice
 .control
 set num_threads=1
 save v(vdd) v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
@@ -64,6 +72,6 @@ end
 let settle_inst_us = (t_inst - t90)*1e6
 let settle_us = (t_settle - t90)*1e6
 print settle_us settle_inst_us
-rusage totaltime
+rusage all
 .endc
 .end

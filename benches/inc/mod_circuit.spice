@@ -1,14 +1,12 @@
-* The whole-circuit bench around the modulator, shared by mod_g1, mod_g4, mod_fs and startup.
-* The deck sets xin, yin (channel voltages X and Y, volts) and rng (1 selects gain four).
-* Conventions of the plan: VDD ramps 0 -> vdd in 5 us with no initial conditions; ibias = 10 uA
-* from VDD (counted in the supply power) ramps with it; each sensor pin through 1 kOhm; a 10 mV
-* differential ripple at 156.25 kHz (fs/8) on X; clk20 and rst_n with 1 ns edges through 50 Ohm
-* into a 0.2 pF receiver load; rst_n rises at 10 us and the sequencer holds rst_int for 4 periods.
+* Whole-circuit bench around the modulator
+* The deck sets xin and yin (X and Y, volts) and rng (1 selects gain four), and adds the
+* sequencer: inc/mod_logic.spice in the density runs, an analog clk20 in the start-up bench.
 
+* Ramp the supply and the bias current together, with no initial conditions
 vdd vdd 0 pwl(0 0 5u {vdd})
 iib vdd ibias pwl(0 0 5u 10u)
 
-* Sensor: Xp = 0.6 + X/2, Xn = 0.6 - X/2, Y alike; the ripple is +-5 mV on each X pin (10 mV differential).
+* Drive the sensor through 1 kOhm a pin, with a 10 mV differential ripple at fs/8 on X
 vxp sxp 0 dc {0.6+xin/2} sin({0.6+xin/2} 5m 156.25k)
 vxn sxn 0 dc {0.6-xin/2} sin({0.6-xin/2} -5m 156.25k)
 vyp syp 0 dc {0.6+yin/2}
@@ -20,11 +18,10 @@ rsyn syn yn 1k
 vrng srng 0 dc {rng*vdd}
 rsrng srng rng 1k
 
-* Clock and reset: real edges through a source resistance.
-vclk sclk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
-rclk sclk clk20 50
-cclk clk20 0 0.2p
-vrst srst 0 pwl(0 0 10u 0 10.001u {vdd})
+* Release rst_n through 50 Ohm into the pin's load, mid-way between two clk20 edges (10.0125 us,
+* between 10.000 and 10.025 us): on an edge the sequencer started one clock early or late from run
+* to run. Period 0 then starts at 10.15 us.
+vrst srst 0 pwl(0 0 10.012u 0 10.013u {vdd})
 rrst srst rst_n 50
 crst rst_n 0 0.2p
 
@@ -32,11 +29,8 @@ crst rst_n 0 0.2p
 * sub-millivolt input (benches/comp.sp runs chgtol=1e-17, trtol=1) made this run take over 14
 * minutes on one thread even with trtol=3 (mod_g1, tt), past the 10 minutes of design review R10;
 * the decks check instead what the comparator decided (inc/mod_decisions.spice).
-* Gear integration: no trapezoidal ringing on the switching edges.
-.options method=gear
+* Gear integration: no trapezoidal ringing on the switching edges. KLU factors the matrix.
+.options method=gear klu
 
 xmod xp xn yp yn rng ibias clk_cmp fb fb_n chop rst_int cmp vdd 0 modulator
-xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
-
 .include ../../cells/modulator.spice
-.include seq.spice

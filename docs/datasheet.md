@@ -38,9 +38,12 @@ internal nets between the sequencer and the analog blocks; docs/interfaces.md li
 
 ## Using the IP
 
-Hold rst_n low for at least two clk20 cycles after the supply has settled, then release it. The
-sequencer holds the integrators in reset for 4 more periods (3.2 µs) and then starts converting;
-the first bits after that are valid, but a decimator should discard its first output word, as
+Hold rst_n low for at least two clk20 cycles after the supply has settled, then release it away
+from a rising edge of clk20 (the benches release it mid-way between two edges): a release on an
+edge lets the sequencer start one clock early or late. The sequencer synchronises the release in
+two flip-flops, so period 0 starts at the third rising edge after it. It then holds the
+integrators in reset for 4 more periods (3.2 µs) and starts converting. The first bits after that
+are valid, but a decimator should discard its first output word, as
 the integrators start from zero. Read bs at each rising edge of bs_strobe.
 
 Choose gain one when |X − Y| can reach more than a quarter of X + Y. Gain four multiplies

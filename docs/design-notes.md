@@ -297,3 +297,33 @@ was its schematic or its extracted layout.
     1.10e-3 to 1.00e-3 at ss_cold. The charge follows the chopper's drive at the low supply,
     not OTA1's transconductance, so the fix lies in the drawn core's chop driver or chopper
     switches. Not attempted in this work, and the stretch row stays printed missed.
+
+## CI time
+
+49. **The analog clk20 set the cost of every whole-circuit run** (design review E6). mod_g1 at tt
+    with the deck of 5044c8c took 780.9 s of ngspice's CPU time (its "Total analysis time"),
+    330228 accepted and 56447 rejected time points, 67 accepted points a 50 ns clock period. Most
+    of them followed the PULSE's corners into the pin's 50 Ohm and 0.2 pF, and rst_n rose on a
+    clk20 edge. Fix: clk20 reaches no analog block, so the density runs (mod_g1, mod_g4, mod_fs,
+    mod_ovl and the agree bench's transistor deck) give the co-simulation a digital clock (a d_osc
+    in benches/inc/seq.spice, edges at k 50 ns), the matrix is factored by KLU, and rst_n rises
+    at 10.0125 us, mid-way between two edges, so period 0 starts at 10.15 us in every run. The
+    start-up bench keeps the analog clk20 (1 ns edge through 50 Ohm into 0.2 pF). The same bench
+    with the new deck, both run side by side in one session (`signoff sim
+    signoff/cascaderatio.toml mod_g1 --corner tt`, the old deck in a work tree of 5044c8c):
+    274.4 s, 0.351 of the old deck's CPU, 101800 accepted and 19466 rejected points (20.7 a
+    clock period). Density 0.33273 against 0.33261 (1.2e-4 apart), power 0.62516 against
+    0.62515 mW, no comparator decision against v2's sign in either (one close decision under
+    12 mV in the new run, none in the old), and 52 of the 291 bits differ, from bit 117 on, as
+    any numerical change gives. ngspice printed "XSPICE time is behind vtime" four times in the
+    new run: a step rejected after the co-simulation had reached tick 2 of a period took the
+    analog time back by 0.3 to 3 ns. d_cosim can't step back, but no input of the logic changes
+    in that gap (cmp settles within a few ns of tick 0 and is taken at tick 1), so the bits are
+    not affected. mod_ovl at tt (its step now at 51.8 us) took 280.7 s with density 0.26502.
+50. **KLU where it does not keep the figures.** In fbsw_edge at tt (`signoff sim
+    signoff/cascaderatio.toml fbsw_edge fbsw_edge_skew --corner tt`) KLU moved e from 1.646e-7
+    to 1.682e-7 and its own check, fbsw_edge_skew, stopped with "Timestep too small" at the
+    planted fb_n edge. Both benches keep ngspice's default solver, so the skew check proves the
+    measure that fbsw_edge prints. comp kept its figures with KLU (delay 0.625 ns, hysteresis
+    0.1972 mV, offset under 1 nV in both) and takes it, though it gained nothing there (133 s
+    against 130 s of CPU at tt): the solver is not where a small circuit spends its time.

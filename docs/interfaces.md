@@ -55,6 +55,8 @@ project's architecture; where this page departs from it, the reason is given her
 The sequencer is rtl/seq.sv; in ngspice it runs through d_cosim (rtl/seq_cosim.v, one input
 vector {cmp, rst_n, clk20}, one output vector {bs_strobe, bs, rst_int, chop, fb_n, fb, clk_cmp}) with
 bridges in benches/inc/seq.spice, which the whole-circuit benches include beside the modulator.
+The density runs give clk20 to the co-simulation as a digital clock (seq_dcosim_dclk), because
+clk20 reaches no analog block; the start-up bench drives it as an analog pin (seq_dcosim).
 
 ## Integrator reset
 
