@@ -13,6 +13,113 @@ CONFIG  := signoff/cascaderatio.toml
 # xschem runs that start together can exit with no netlist: netlist one cell at a time.
 .NOTPARALLEL:
 
+# ---- Checks before anything runs -------------------------------------------------------------
+# Every goal first checks the kit and each tool that it calls, names each one missing on a line
+# of its own and stops before it runs anything. A build step's own tools and kit files count only
+# when make would run that step (`make -q` on its products), so that on a built tree `make unit`
+# runs without signoff or Magic.
+KIT      := $(PDK_ROOT)/sky130A
+MAGICRC  := $(KIT)/libs.tech/magic/sky130A.magicrc
+THIS_MAKEFILE := $(abspath $(lastword $(MAKEFILE_LIST)))
+
+# Build steps: their products, tools and kit files
+BUILD_STEPS      := cells cosim layout extract model
+cells.products   := $(NETS)
+cells.tools      := xschem
+cells.kit        := $(XSCHEMRC)
+cosim.products   := build/seq_cosim.so
+cosim.tools      := ngspice verilator g++
+layout.products  := build/layout/ota1.gds
+layout.tools     := magic grep
+layout.kit       := $(MAGICRC)
+extract.products := build/extracted/ota1_fingers.spice
+extract.tools    := signoff magic netgen $(PYTHON)
+extract.kit      := $(MAGICRC)
+model.products   := build/model/model_run
+model.tools      := verilator g++
+
+# Goals: the build steps they can run, the tools their own recipes call, the kit they read and
+# the Python modules they import. `signoff sim` extracts the drawn core with Magic and Netgen and
+# runs benches in ngspice and python3, and the whole run also calls the DRC, logic and flow tools.
+SIM_TOOLS := signoff magic netgen ngspice python3
+RUN_TOOLS := $(SIM_TOOLS) klayout iverilog vvp yosys openroad bash
+
+steps.netlists        := cells
+steps.cosim           := cosim
+steps.layout          := layout
+steps.extract         := cells layout extract
+steps.layout_png      := layout
+steps.model           := model
+steps.model_deadband  := model
+steps.seq_bench       :=
+steps.seq_flow        :=
+
+tools.all             := $(PYTHON)
+tools.netlists        := $(PYTHON)
+tools.unit            := $(PYTHON) iverilog vvp ngspice
+tools.signoff         := $(RUN_TOOLS)
+tools.test            := $(tools.unit) $(tools.signoff)
+tools.demo            := $(SIM_TOOLS) tee grep head sed awk
+tools.ota1_chop       := $(SIM_TOOLS)
+tools.ota_swing       := $(SIM_TOOLS)
+tools.model_deadband  := $(PYTHON)
+tools.model_records   := $(SIM_TOOLS) $(PYTHON)
+tools.datasheet       := $(SIM_TOOLS) $(PYTHON)
+tools.seq_bench       := bash iverilog vvp
+tools.seq_flow        := bash make yosys openroad
+tools.crossings       := $(SIM_TOOLS) $(PYTHON) tee
+tools.layout_png      := $(PYTHON_EXE)
+
+kit.signoff           := $(KIT)
+kit.test              := $(KIT)
+kit.demo              := $(KIT)
+kit.ota1_chop         := $(KIT)
+kit.ota_swing         := $(KIT)
+kit.model_records     := $(KIT)
+kit.datasheet         := $(KIT)
+kit.crossings         := $(KIT)
+kit.seq_flow          := $(KIT)
+kit.layout_png        := $(KIT)/libs.tech/klayout/tech/sky130A.lyp
+
+modules.unit          := pytest numpy
+modules.model_records := numpy
+modules.datasheet     := numpy matplotlib
+
+# Run no check inside the checks' own `make -q`, nor for clean alone
+GOALS := $(or $(MAKECMDGOALS),all)
+ifneq ($(PREFLIGHT),done)
+ifneq ($(GOALS),clean)
+
+# Find the steps that can run, and those that make would run now
+due = $(shell $(MAKE) -q --no-print-directory -f $(THIS_MAKEFILE) PREFLIGHT=done $(1) >/dev/null 2>&1 || echo due)
+goal_steps = $(if $(filter undefined,$(origin steps.$(1))),$(BUILD_STEPS),$(steps.$(1)))
+STEPS := $(sort $(foreach goal,$(GOALS),$(call goal_steps,$(goal))))
+DUE   := $(if $(filter clean,$(GOALS)),$(STEPS),$(foreach step,$(STEPS),$(if $(call due,$($(step).products)),$(step))))
+
+# Gather what the goals need
+NEED_TOOLS   := $(sort $(foreach goal,$(GOALS),$(tools.$(goal))) $(foreach step,$(DUE),$($(step).tools)))
+NEED_KIT     := $(sort $(foreach goal,$(GOALS),$(kit.$(goal))) $(foreach step,$(DUE),$($(step).kit)))
+NEED_MODULES := $(sort $(foreach goal,$(GOALS),$(modules.$(goal))))
+
+# Name each one missing
+MISSING_TOOLS := $(foreach tool,$(NEED_TOOLS),$(if $(shell command -v $(tool)),,$(tool)))
+MISSING_KIT   := $(if $(NEED_KIT),$(if $(wildcard $(KIT)),$(foreach file,$(NEED_KIT),$(if $(wildcard $(file)),,$(file))),$(KIT)))
+MISSING_MODULES := $(if $(filter $(PYTHON),$(MISSING_TOOLS)),,$(foreach module,$(NEED_MODULES),$(if $(shell $(PYTHON) -c 'import $(module)' 2>/dev/null && echo found),,$(module))))
+MISSING_SETTINGS := $(if $(filter layout_png,$(GOALS)),$(if $(PYTHON_EXE),,PYTHON_EXE))
+
+$(foreach tool,$(MISSING_TOOLS),$(info missing tool: $(tool) is not on PATH))
+$(foreach name,$(MISSING_SETTINGS),$(info missing setting: $(name) is not set (a Python with the klayout module)))
+$(if $(filter $(KIT),$(MISSING_KIT)),$(info missing kit: PDK_ROOT=$(PDK_ROOT) holds no sky130A (set PDK_ROOT to the folder that holds the SKY130 kit)))
+$(foreach file,$(filter-out $(KIT),$(MISSING_KIT)),$(info missing kit file: $(file)))
+$(foreach module,$(MISSING_MODULES),$(info missing Python module: $(PYTHON) can't import $(module) (pip install -r tests/requirements.txt)))
+MISSING := $(strip $(MISSING_TOOLS) $(MISSING_SETTINGS) $(MISSING_KIT) $(MISSING_MODULES))
+ifneq ($(MISSING),)
+$(error make $(GOALS) stopped before running anything: $(words $(MISSING)) missing, named above)
+endif
+
+endif
+endif
+
 all: netlists cosim extract model
 
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -56,10 +163,12 @@ signoff: all
 test: unit signoff
 
 # make demo: X = 300 mV, Y = 150 mV, gain one, at typical; the density beside its ideal, 1/3.
+# pipefail keeps signoff's exit status through tee, and a run that prints no density fails.
 demo: all
-	signoff sim $(CONFIG) mod_g1 --corner tt --out build/signoff/demo | tee build/demo.log
-	@grep -o 'density=[-0-9.e+]*' build/demo.log | head -1 | sed 's/density=//' | \
-	  awk '{ printf "density = %.5f (ideal 1/3 = 0.33333, error %+.5f)\n", $$1, $$1 - 1/3 }'
+	set -o pipefail; signoff sim $(CONFIG) mod_g1 --corner tt --out build/signoff/demo 2>&1 | tee build/demo.log
+	@density=$$(sed -nE 's/^mod_g1 tt: (.*[ ,])?density=([-+]?[0-9][-+0-9.e]*).*/\2/p' build/demo.log | head -1); \
+	  test -n "$$density" || { echo "demo: signoff printed no density for mod_g1; see build/demo.log"; exit 1; }; \
+	  awk -v density="$$density" 'BEGIN { printf "density = %.5f (ideal 1/3 = 0.33333, error %+.5f)\n", density, density - 1/3 }'
 
 # Run OTA1's chop-charge bench (design review R2) at three corners, outside CI
 ota1_chop: all
@@ -74,7 +183,6 @@ ota_swing: all
 # ---- Drawn core ------------------------------------------------------------------------------
 # ota1's layout: Magic draws layout/ota1.tcl in batch. Magic exits 0 even when the script stops
 # on an error, so the GDS is removed first and the log is searched for errors.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout_png
 
 layout: build/layout/ota1.gds

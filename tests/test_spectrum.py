@@ -292,3 +292,22 @@ def test_rise_with_one_bad_record_prints_nothing(modulator_case):
                                         (("--fs", "0", "x"), "--fs")])
 def test_bad_arguments(args, word):
     assert_fails(run(*args), [word])
+
+
+def test_all_ones_has_no_tone():
+    """A record of all ones holds DC alone: no SNDR, whether it is long enough for the band or not."""
+    assert_fails(run(write_bits("ones", np.ones(N))), ["constant", "no tone"])
+    assert_fails(run(write_bits("ones_short", np.ones(2000))), ["constant", "no tone"])
+
+
+def test_alternating_bits_have_no_tone():
+    """1, 0, 1, 0: all the power at fs/2 and DC, only round-off in the band."""
+    bits = np.where(np.arange(N) % 2 == 0, 1.0, -1.0)
+    assert_fails(run(write_bits("alternating", bits)), ["no tone"])
+
+
+def test_rise_of_unequal_lengths(modulator_case):
+    """Records of 2^16 and 2^16 + 1 bits: their bins differ, so no rise, in either order."""
+    longer = write_bits("mod2_longer", modulator(0.5 * np.sin(2 * np.pi * 437.3 * times(2 ** 16 + 1))))
+    for pair in ((modulator_case, longer), (longer, modulator_case)):
+        assert_fails(run("--rise", *pair), ["65536", "65537", "equal length"])

@@ -26,6 +26,10 @@ LOBE = 8
 # Power of a full-scale sine, the 0 dBFS reference for a bitstream of +-1
 FULL_SCALE = 0.5
 
+# In-band power below this share of the record's mean square is the FFT's round-off, not a tone.
+# A tone at -150 dBFS still stands 10^5 above it.
+ROUNDOFF = 1e-20
+
 LEVELS = {"1": 1.0, "+1": 1.0, "0": -1.0, "-1": -1.0}
 
 
@@ -101,9 +105,14 @@ def band_bins(n, fs, band):
 
 def measure(x, fs=FS, band=BAND):
     """Figures of one record x of +-1 (or any real samples, full scale +-1)."""
+    x = np.asarray(x, dtype=float)
     n = len(x)
+
+    # Refuse a record with no tone, such as one of all ones
+    if n and np.ptp(x) == 0.0:
+        raise SpectrumError(f"every sample is {x[0]:+g}: a constant record holds no tone")
     last = band_bins(n, fs, band)
-    power = power_per_bin(np.asarray(x, dtype=float))
+    power = power_per_bin(x)
 
     # Find the fundamental away from DC
     search = power[LOBE + 1:last + 1]
@@ -120,8 +129,9 @@ def measure(x, fs=FS, band=BAND):
     rest[:LOBE + 1] = False
     rest[lobe[lobe <= last]] = False
     noise = float(np.sum(power[:last + 1][rest]))
-    if signal <= 0.0 or noise <= 0.0:
-        raise SpectrumError("no power in the band: the record is constant or periodic with no noise")
+    if signal <= ROUNDOFF * float(np.mean(x ** 2)) or noise <= 0.0:
+        raise SpectrumError("no tone in the band, only round-off: the record is periodic with no "
+                            "in-band content")
 
     # Centre the tone on its lobe
     frequency = float(np.sum(lobe * power[lobe]) / signal) * fs / n
@@ -176,10 +186,14 @@ def main(argv=None):
             print_figures(figures)
             return 0
 
-        # Compare two floors
+        # Compare two floors, of records of one length so that their bins are alike
+        records = [read_bits(path) for path in args.rise]
+        lengths = [len(bits) for bits in records]
+        if lengths[0] != lengths[1]:
+            raise SpectrumError(f"{args.rise[0]} has {lengths[0]} bits and {args.rise[1]} has "
+                                f"{lengths[1]}: a rise compares records of equal length")
         floors = []
-        for path in args.rise:
-            bits = read_bits(path)
+        for path, bits in zip(args.rise, records):
             say(f"{path}: {len(bits)} bits, band {args.band:g} Hz at {args.fs:g} Hz")
             floors.append(measure(bits, args.fs, args.band)["noise_dbfs"])
     except SpectrumError as exc:

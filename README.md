@@ -119,20 +119,50 @@ the schematic.
 
 ## Set-up and use
 
-Tools on PATH: ngspice (with vlnggen and d_cosim), xschem, Magic, Netgen, KLayout, Verilator,
-Icarus Verilog, Python 3, the SKY130 kit under PDK_ROOT (default /opt/pdk), and **signoff**, the
-project's sign-off tool, which the project needs but does not contain. Its last line is the
-verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every failure is on the pending
-list.
+Tools on PATH: ngspice (with vlnggen and d_cosim), xschem, Magic, Netgen, KLayout, Verilator with
+g++, Icarus Verilog, Yosys, OpenROAD, Python 3, the SKY130 kit under PDK_ROOT (default /opt/pdk),
+and **signoff**, the project's sign-off tool, which the project needs but does not contain. Its
+last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means every failure is
+on the pending list.
 
     make demo       # converts X = 300 mV, Y = 150 mV at gain one, typical corner; prints the density beside its ideal 1/3
     make test       # the project's tests, then `signoff run` on signoff/ota1.toml and signoff/cascaderatio.toml, whole
+
+`make demo` fails when its simulation fails or prints no density.
 
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't
 draw), the sequencer's co-simulation library (build/seq_cosim.so, by `ngspice vlnggen`), the
 layout (build/layout/ota1.gds) and its merged extraction (build/extracted/ota1_fingers.spice),
 and the model (build/model/model_run, by Verilator).
+
+Before it runs anything, make checks the kit and each tool that your goal calls, names every one
+that is missing on a line of its own (for example `missing tool: ngspice is not on PATH` or
+`missing kit: PDK_ROOT=/tmp/nokit holds no sky130A`) and stops. A build step's tools count only
+when that step is out of date, so on a built tree `make unit` runs without signoff or Magic.
+
+| target | tools and kit files that it calls |
+|---|---|
+| `make`, each step only when it is out of date | xschem and the kit's libs.tech/xschem/xschemrc (netlists), ngspice's vlnggen with Verilator and g++ (co-simulation library), Magic and the kit's libs.tech/magic/sky130A.magicrc (layout), signoff with Magic and Netgen (extraction), Verilator and g++ (model), Python 3 (netcheck and the finger merge) |
+| `make unit` | what `make` needs, then Icarus Verilog (iverilog, vvp), ngspice, and Python 3 with pytest and numpy |
+| `make demo`, `make ota1_chop`, `make ota_swing` | what `make` needs, then signoff with Magic and Netgen (it extracts the drawn core again), ngspice, python3 and the kit's sky130A folder |
+| `make signoff` | what `make demo` needs, and KLayout, Icarus Verilog, Yosys and OpenROAD for the drawn core's DRC, the sequencer's bench and its flow |
+| `make test` | what `make unit` and `make signoff` need |
+| `make model_records`, `make datasheet`, `make crossings` | what `make demo` needs, and Python 3 with numpy (and matplotlib for the datasheet's plots) |
+| `make model_deadband` | Verilator and g++ when the model is out of date, and Python 3 |
+| `make layout_png` | PYTHON_EXE, a Python with the klayout module, and the kit's libs.tech/klayout/tech/sky130A.lyp |
+| `make seq_bench` | Icarus Verilog (iverilog, vvp) |
+| `make seq_flow` | Yosys, OpenROAD, the stock flow under FLOW_HOME (default /opt/orfs/flow) and the kit's sky130_fd_sc_hd Liberty files |
+
+The tests run in the python3 on your PATH (Python 3.11.7 on this machine, whose own numpy they
+use) with the packages pinned in tests/requirements.txt (pytest and matplotlib). Install them in a
+venv of the build, as CI does, and put it first on your PATH, so that make's `PYTHON` (python3 by
+default) and signoff's benches both use it:
+
+    python3 -m venv --system-site-packages build/ci-venv
+    build/ci-venv/bin/python -m pip install -r tests/requirements.txt
+    export PATH="$PWD/build/ci-venv/bin:$PATH"
+    make unit
 
 Runs outside CI, each recorded in docs/ with its failures:
 
@@ -144,7 +174,9 @@ Runs outside CI, each recorded in docs/ with its failures:
     make ota_swing        # each OTA's DC gain against output swing at three corners (the model's gain tables)
 
 `make seq_bench` and `make seq_flow` run the sequencer's bench and its stock-flow script alone.
-CI (.ci/run) installs what it uses, runs `make test` and prints signoff/pending.
+CI (.ci/run) installs what it uses and runs `make test`. Then it prints its wall time and the
+CPU-minutes of every process that it started, on a line that begins with `CI time:`, and then
+signoff/pending.
 
 ## Layout of the repository
 
