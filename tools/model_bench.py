@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -66,16 +67,29 @@ def compose(deck, header, netlist, before_endc=()):
     return "\n".join([lines[0], header.read_text(), f".include {netlist}", *body, ""])
 
 
+def child_cpu():
+    """CPU seconds, user and system, of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CPU and wall seconds of the decks run so far, for the characterisation's total
+SPENT = {"cpu": 0.0, "wall": 0.0}
+
+
 def run_deck(name, deck, work, header, netlist, before_endc=()):
     """Run one deck in its own folder; return the figures that its print lines gave."""
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(compose(deck, header, netlist, before_endc))
-    start = time.time()
+    start, cpu = time.time(), child_cpu()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    say(f"{name}: ngspice exited {result.returncode} after {time.time() - start:.0f} s")
+    wall, cpu = time.time() - start, child_cpu() - cpu
+    SPENT["cpu"] += cpu
+    SPENT["wall"] += wall
+    say(f"{name}: ngspice exited {result.returncode} after {wall:.0f} s, {cpu:.1f} CPU-s")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}; see {folder / 'run.log'}")
     figures = {}
@@ -212,6 +226,7 @@ def swing_gains(put, prefix, deck, work, header, netlist):
 def characterise(work, header, netlist, corner):
     """Every parameter of the model at this corner, each with the block run that gave it."""
     params = {}
+    SPENT.update(cpu=0.0, wall=0.0)
 
     def put(name, value, source):
         params[name] = (value, source)
@@ -247,15 +262,15 @@ def characterise(work, header, netlist, corner):
     put("vn1", vn1, "ota1_noise.sp, vn_nv at 100 kHz")
     put("vf1_100", vf1, "ota1_noise.sp, devices past the choppers at 100 Hz")
 
-    figures, _ = run_deck("ota1_chop", BENCHES / "ota1_chop.sp", work, header, netlist)
+    figures, _ = run_deck("ota1_chop", BENCHES / "model" / "ota1_chop.sp", work, header, netlist)
     q_pos, q_neg = need(figures, ["q_toggle_pos_fc", "q_toggle_neg_fc"], "ota1_chop")
-    put("q_toggle_pos", q_pos * 1e-15, "ota1_chop.sp, q_toggle_pos_fc (v1 = +0.5 V)")
-    put("q_toggle_neg", q_neg * 1e-15, "ota1_chop.sp, q_toggle_neg_fc (v1 = -0.5 V)")
+    put("q_toggle_pos", q_pos * 1e-15, "model/ota1_chop.sp, q_toggle_pos_fc (v1 = +0.5 V)")
+    put("q_toggle_neg", q_neg * 1e-15, "model/ota1_chop.sp, q_toggle_neg_fc (v1 = -0.5 V)")
 
-    figures, _ = run_deck("fbsw_edge", BENCHES / "fbsw_edge.sp", work, header, netlist)
+    figures, _ = run_deck("fbsw_edge", BENCHES / "model" / "fbsw_edge.sp", work, header, netlist)
     e_edge, e_chop = need(figures, ["e", "e_chop"], "fbsw_edge")
-    put("e_edge", e_edge, "fbsw_edge.sp, e")
-    put("e_chop", e_chop, "fbsw_edge.sp, e_chop")
+    put("e_edge", e_edge, "model/fbsw_edge.sp, e")
+    put("e_chop", e_chop, "model/fbsw_edge.sp, e_chop")
 
     figures, _ = run_deck("fbsw_delay", BENCHES / "model" / "fbsw_delay.sp", work, header, netlist)
     (t_drv_ns,) = need(figures, ["t_drv_ns"], "fbsw_delay")
@@ -268,12 +283,14 @@ def characterise(work, header, netlist, corner):
     put("gbw2", ugf_mhz * 1e6 * (r2 + rz2) / r2, "ota2_loop.sp, ugf_mhz over R2/(R2 + Rz2)")
     swing_gains(put, "a2", BENCHES / "model" / "ota2_swing.sp", work, header, netlist)
 
-    figures, _ = run_deck("comp", BENCHES / "comp.sp", work, header, netlist)
-    delay_ns, offset_mv = need(figures, ["delay_ns", "offset_mv"], "comp")
-    put("cmp_offset", offset_mv * 1e-3, "comp.sp, offset_mv")
-    put("cmp_delay", delay_ns * 1e-9, "comp.sp, delay_ns")
+    # The model adds its offset to v2, so a threshold above zero is a negative offset
+    figures, _ = run_deck("comp", BENCHES / "model" / "comp.sp", work, header, netlist)
+    delay_ns, threshold_mv = need(figures, ["delay_ns", "threshold_mv"], "comp")
+    put("cmp_offset", -threshold_mv * 1e-3, "model/comp.sp, minus threshold_mv")
+    put("cmp_delay", delay_ns * 1e-9, "model/comp.sp, delay_ns")
 
     put("temp", float(os.environ["SIGNOFF_TEMP"]) + 273.15, "the corner's temperature")
+    say(f"characterisation at {corner}: {SPENT['cpu'] / 60:.2f} CPU-minutes, {SPENT['wall'] / 60:.2f} minutes")
     return params
 
 

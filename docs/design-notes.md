@@ -327,3 +327,55 @@ was its schematic or its extracted layout.
     measure that fbsw_edge prints. comp kept its figures with KLU (delay 0.625 ns, hysteresis
     0.1972 mV, offset under 1 nV in both) and takes it, though it gained nothing there (133 s
     against 130 s of CPU at tt): the solver is not where a small circuit spends its time.
+51. **The model's block characterisation cost more than the model itself.** The model bench, the
+    agree bench and the planted fbsw fault each characterise the blocks at every corner, and each
+    of those nine runs took 6.1 to 6.4 CPU-minutes (each deck of `signoff sim
+    signoff/cascaderatio.toml model --corner tt,ss_cold,ff_hot -j 3` at 5044c8c, rerun alone
+    from its run folder). Three rows' benches took 95 % of it. At tt, fbsw_edge.sp took 149 s
+    (five patterns of 9.3 µs at reltol 1e-5, so that e near 1e-7 is resolved), comp.sp 128 s
+    (202 µs of hysteresis ramps at a 0.5 ns step) and ota1_chop.sp 87 s (its second case, two
+    runs of 8.45 µs, gives no figure that the model takes). Fix: three decks under
+    benches/model/ measure only the model's figures, and the rows keep their own benches.
+    - model/fbsw_edge.sp runs the four patterns that e and e_chop need, each once over one window
+      of four periods. The window starts one period after the first fb edge, because the patterns
+      settle within it (at tt, windows up to 6.4 µs later gave e_chop within 0.06 %). u is read
+      where each triangle crosses its middle, near zero, so the measure's seven digits resolve
+      1e-4 µV. The leak is not fitted, because the patterns' mean v1 agree within 1 mV and the
+      leak (at most 0.41 µV of u per mV at ff_hot) then moves e by under 2e-6. reltol is 1e-4,
+      which keeps e_chop within 0.3 % of fbsw_edge.sp's.
+    - model/comp.sp keeps comp.sp's ten periods of ±1 mV for the delay. In the same run a
+      bench-only search of 14 halving steps then finds the threshold within 1 µV, and four more
+      periods at 0.1 mV above and below it must decide 1, 1, 0, 0. The run is 23.7 µs long. With
+      a source of +0.4 mV and then −0.7 mV in series with the input (a copy of the deck, at tt)
+      it found 0.40056 and −0.69939 mV.
+    - model/ota1_chop.sp is ota1_chop.sp's first case alone, without the run with chop held,
+      because the line fits already take out the steady drift (that run's steps were under
+      1e-7 fC).
+    - KLU is selected in model/ota1_chop.sp (19 s against 28 s at tt, charges within 3e-5). In
+      model/fbsw_edge.sp it saved nothing, and model/comp.sp had not finished after 200 s with it
+      against 17 s without, so neither of them selects it.
+
+    `signoff sim signoff/cascaderatio.toml model --corner tt,ss_cold,ff_hot -j 3` before and
+    after (tools/model_bench.py now prints each deck's CPU time and the characterisation's total):
+
+    | corner | CPU-minutes before | CPU-minutes after | minutes after | sndr_db before / after | ripple_rise_db before / after |
+    |---|---|---|---|---|---|
+    | tt | 6.40 | 1.67 | 1.67 | 91.60 / 90.57 | 32.65 / 32.35 |
+    | ss_cold | 6.35 | 1.77 | 1.77 | 88.42 / 88.18 | 24.90 / 26.44 |
+    | ff_hot | 6.07 | 1.70 | 1.70 | 91.23 / 90.99 | 33.44 / 32.75 |
+
+    The parameters that moved are e_chop (by −0.026, −0.014 and −0.21 %), q_toggle_pos and
+    q_toggle_neg (by under 5e-5), e_edge (1.6e-7, 1.9e-7 and 2.9e-7 before, 9.9e-8, 1.4e-8 and
+    2.5e-7 after, all within the old bench's resolution of about 3e-7) and cmp_offset (0.2 to
+    0.5 nV before, 0.66 µV after, both zero within their benches' resolution). One seed's SNDR
+    follows the trajectory, not the parameters, at this level: setting only e_edge from 1.6e-7
+    to 1.0e-7 in the old tt file moves seed 1 from 91.60 to 90.53 dB. Over seeds 1 to 6 of
+    build/model/model_run on each run's model.params, the mean SNDR is 91.67 / 89.10 / 92.09 dB
+    before and 91.51 / 89.08 / 91.89 dB after (0.7 to 1.2 dB rms between seeds), and the mean
+    ripple rise 32.6 / 27.8 / 34.6 dB before and 32.5 / 26.8 / 33.6 dB after (0.7 to 2.2 dB rms).
+    The planted fault (fbsw_long_first_inverter, on a copy of the tree) is still caught at every
+    corner: e −1.015e-3 / −1.049e-3 / −7.60e-4 (fbsw_edge.sp on the same netlists −1.015e-3 /
+    −1.050e-3 / −7.61e-4) and sndr_db 81.00 / 79.39 / 83.53 dB, under the 84 dB of model_sndr.
+    comp.sp's offset_mv is the input at which cmp changes, and the model adds cmp_offset to v2,
+    so tools/model_bench.py now takes cmp_offset as minus model/comp.sp's threshold_mv. It took
+    it with the wrong sign before. At under 1 µV this moves no figure.
