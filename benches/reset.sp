@@ -20,14 +20,26 @@ vrng rng 0 {rng*vdd}
 * 13.65 to 16.85 us. fb = 0 for one period takes v1 to about +0.4 V, and a second reset runs from
 * 17.65 to 20.85 us. Each reset lasts the 4 reset periods and ends at tick 1, and chop and fb stay
 * 0 through it, as the sequencer's do.
-vclk clk_cmp 0 pulse(0 {vdd} 0 0.5n 0.5n 399.5n 800n)
 vrst rst_int 0 pwl(0 0 5u {vdd} 11.85u {vdd} 11.8505u 0 13.65u 0 13.6505u {vdd}
 + 16.85u {vdd} 16.8505u 0 17.65u 0 17.6505u {vdd} 20.85u {vdd} 20.8505u 0)
 vfb fb 0 pwl(0 0 11.85u 0 11.8505u {vdd} 13.65u {vdd} 13.6505u 0)
 vfbn fb_n 0 pwl(0 0 5u {vdd} 11.85u {vdd} 11.8505u 0 13.65u 0 13.6505u {vdd})
 vchop chop 0 0
 
-.options method=gear
+* Hold clk_cmp low. The comparator stays for its load on out2, but its decisions play no part in
+* the figures, and each clock edge restarts the time step.
+vclk clk_cmp 0 0
+
+* Step finely over each read window. Every corner of these pulses is a breakpoint, one each
+* 0.125 ns from 15 ns before each release to 25 ns after it, and the rest of the run takes steps of
+* up to 20 ns. The figure is a small difference of reads of several mV, so it needs the fine step
+* (a 2 ns ceiling over the whole run moved v1's figure at tt from 0.11 to 0.51 mV).
+vstep1 step1 0 pulse(0 1 16.835u 0.125n 0.125n 0.125n 0.5n 80)
+rstep1 step1 0 1k
+vstep2 step2 0 pulse(0 1 20.835u 0.125n 0.125n 0.125n 0.5n 80)
+rstep2 step2 0 1k
+
+.options method=gear klu
 xmod xp xn yp yn rng ibias clk_cmp fb fb_n chop rst_int cmp vdd 0 modulator
 .include ../cells/modulator.spice
 
@@ -35,7 +47,7 @@ xmod xp xn yp yn rng ibias clk_cmp fb fb_n chop rst_int cmp vdd 0 modulator
 set num_threads=1
 save v(vdd) v(rst_int) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
 + v(xmod.vg2p) v(xmod.vg2n) v(xmod.xrc2.zp) v(xmod.xrc2.zn)
-tran 0.5n 21u
+tran 0.5n 21u 0 20n
 let v1 = v(xmod.out1p) - v(xmod.out1n)
 let v2 = v(xmod.out2p) - v(xmod.out2n)
 meas tran vdd_end find v(vdd) at=11u
@@ -96,6 +108,6 @@ else
   end
   print v1_left_mv v2_left_mv
 end
-rusage totaltime
+rusage all
 .endc
 .end

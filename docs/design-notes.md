@@ -379,3 +379,24 @@ was its schematic or its extracted layout.
     comp.sp's offset_mv is the input at which cmp changes, and the model adds cmp_offset to v2,
     so tools/model_bench.py now takes cmp_offset as minus model/comp.sp's threshold_mv. It took
     it with the wrong sign before. At under 1 µV this moves no figure.
+52. **The reset bench spent its time on steps that nothing reads.** reset.sp ran its whole 21 µs
+    at a 0.5 ns step ceiling: 42,788 accepted points at tt, 24,058 of them in the supply ramp
+    and the power-up reset before 11.85 µs, and only 196 inside the 40 ns around the two
+    releases whose reads make the figures. The comparator's clock also restarted the time step at
+    each of its edges, although no figure uses its decisions. Fix: a bench-only pulse source puts
+    a breakpoint every 0.125 ns from 15 ns before each release to 25 ns after it, the rest of the
+    run takes steps of up to 20 ns, clk_cmp is held low (the comparator keeps its load on out2),
+    and the deck selects KLU. A run now takes about 4,100 points, 2,844 of them in the two read
+    windows, and 5 to 9 s of analysis in place of 58 to 83 s. The 23 runs of the reset rows took
+    26.1 CPU-minutes before and 2.4 after on this machine (`signoff sim signoff/cascaderatio.toml
+    reset --corner tt,ss_cold,ff_hot --samples 0 -j 3` and `signoff sim
+    signoff/cascaderatio.toml reset --corner tt --samples 20 -j 3`, each before and after). The
+    figures moved by up to 0.035 mV on v1 (ff_hot from 0.410 to 0.376 mV) and 0.005 mV on v2,
+    which was the old deck's own step error. Two converged references, a 0.125 ns ceiling over
+    the whole run and breakpoints every 0.0625 ns, both with reltol = 1e-5, agree within
+    0.0033 mV on v1 and 0.0002 mV on v2 at tt, ss_cold, ff_hot and samples 1 and 16. The new
+    deck is within 0.005 and 0.002 mV of them, where the old one was up to 0.035 and 0.006 mV
+    away. Holding the clock low moved no figure by more than 1e-5 mV, and KLU moved none.
+    Breakpoints every 0.5 ns were too coarse (v1 at tt 0.105 mV against 0.097 mV at 0.125 ns).
+    The deck's last line is now `rusage all`, because `rusage totaltime` prints nothing in
+    ngspice-45. The whole-circuit decks end with it too.
