@@ -2,9 +2,10 @@ cascaderatio design review
 ==========================
 
 This table holds every finding of the design reviews: the plan's (R1 to R11), the second reading
-of the plan (S1 to S3), the review of the first cut (C1 to C7) and the review of the changed plan
-(D1 to D5). Each line gives the failing case, its severity, what the design does about it and the
-test or run that covers it.
+of the plan (S1 to S3), the review of the first cut (C1 to C7), the review of the changed plan
+(D1 to D5) and, of the review of the third landing, E6 and E7; that review's other cases (E1 to
+E5, E8 to E10) are the next work and are not in this table yet. Each line gives the failing case,
+its severity, what the design does about it and the test or run that covers it.
 
 Unless a line says otherwise, figures come from the whole run ``signoff run
 signoff/cascaderatio.toml`` of commit 3d32f10, with ota1 as its extracted layout (capacitance
@@ -192,3 +193,33 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - none (already fixed)
      - Fixed in the first cut (S3)
      - offset_scale: err_ratio 0.009999 at tt (limit 0.009 .. 0.011)
+   * - E6
+     - CI took 58.5 minutes on a clean clone and about 360 CPU-minutes. In a whole-circuit run 58
+       of 67 time points a clock period followed the analog clk20's edges, the input bridge
+       jittered the logic's clock by 0.1 to 0.4 ns, and rst_n rose on a clk20 edge, so the
+       sequencer's start could slip by one clock
+     - serious
+     - clk20 reaches no analog block, so the density runs give the co-simulation a digital clock
+       (edges at exact times); the start-up bench keeps the analog clk20 through 50 Ω into the
+       pin's load. KLU in the transient decks where it keeps the figures; rst_n released mid-way
+       between two clock edges; the model and agree benches characterise the blocks with their
+       own short decks; the reset bench steps finely only around its two releases
+       (docs/design-notes.md, notes 49 to 52)
+     - mod_g1 at tt beside the deck of 5044c8c in one session: 274.4 s against 780.9 s of
+       ngspice's CPU (0.351), density 0.33273 against 0.33261, no wrong decision in either;
+       characterisation 1.67 / 1.77 / 1.70 CPU-minutes a corner run against 6.40 / 6.35 / 6.07;
+       reset's 23 runs 2.4 CPU-minutes against 26.1; the README's "Run times" gives the CI run's time
+   * - E7
+     - ``make demo`` exited 0 when its simulation failed (signoff's status lost in the pipe to
+       tee); a missing kit gave only ``Error 1``; tools/spectrum.py printed an SNDR for an
+       all-ones record and a rise for records of unequal length
+     - medium
+     - make demo runs its pipe with pipefail and fails without a density line; before anything
+       builds, make checks the kit under PDK_ROOT and each tool that the goal calls and names
+       each missing one on a line of its own; spectrum.py refuses a record with no tone and
+       ``--rise`` with records of unequal length; the README gives the run times and the tests'
+       Python packages
+     - tests/test_makefile.py in ``make unit`` (make demo with no ngspice, with no signoff, with
+       PDK_ROOT on a missing folder and on a wrong kit name, a fresh clone with parts missing);
+       tests/test_spectrum.py (test_all_ones_has_no_tone, test_alternating_bits_have_no_tone,
+       test_rise_of_unequal_lengths)

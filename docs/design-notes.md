@@ -399,4 +399,6 @@ was its schematic or its extracted layout.
     away. Holding the clock low moved no figure by more than 1e-5 mV, and KLU moved none.
     Breakpoints every 0.5 ns were too coarse (v1 at tt 0.105 mV against 0.097 mV at 0.125 ns).
     The deck's last line is now `rusage all`, because `rusage totaltime` prints nothing in
-    ngspice-45. The whole-circuit decks end with it too.
+    ngspice-45. The whole-circuit decks now end with `rusage all` too (note 49). This supersedes
+    note 46's finding that the 0.5 ns ceiling has to stay: the step is fine where the figures
+    are read, and coarse elsewhere.
