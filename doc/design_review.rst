@@ -204,11 +204,13 @@ its parameters from its own block simulations with ota1 extracted) and say so.
        pin's load. KLU in the transient decks where it keeps the figures; rst_n released mid-way
        between two clock edges; the model and agree benches characterise the blocks with their
        own short decks; the reset bench steps finely only around its two releases
-       (docs/design-notes.md, notes 49 to 52)
+       (design notes, notes 49 to 52)
      - mod_g1 at tt beside the deck of 5044c8c in one session: 274.4 s against 780.9 s of
        ngspice's CPU (0.351), density 0.33273 against 0.33261, no wrong decision in either;
        characterisation 1.67 / 1.77 / 1.70 CPU-minutes a corner run against 6.40 / 6.35 / 6.07;
-       reset's 23 runs 2.4 CPU-minutes against 26.1; the README's "Run times" gives the CI run's time
+       reset's 23 runs 2.4 CPU-minutes against 26.1; .ci/run on a clean clone of 97791e5
+       (8 cores): ``CI time: 14.4 minutes wall (868 s), 79.0 CPU-minutes``, both configurations
+       SIGNOFF PASS
    * - E7
      - ``make demo`` exited 0 when its simulation failed (signoff's status lost in the pipe to
        tee); a missing kit gave only ``Error 1``; tools/spectrum.py printed an SNDR for an

@@ -41,20 +41,28 @@ and signs are in docs/interfaces.md.
 
 ## Results
 
-Every figure in this first table comes from transistors; the model's rows follow it. The extracted column is the whole run `make signoff`
-(`signoff run` on both configurations) of commit 3d32f10, in which ota1 is its extracted layout
-(capacitance only, fingers merged) and every other cell its schematic; the ota1 rows' figures
-there equal those of `signoff run signoff/ota1.toml`, which ended SIGNOFF PASS (zero DRC errors,
-LVS match). The schematic column is `signoff sim signoff/cascaderatio.toml BENCHES --schematic` of
-the same commit, with every cell as its schematic. Each cell gives tt / ss_cold / ff_hot; a single
-figure is a row set at typical alone. Nothing here comes from a model.
+Every figure in this first table comes from transistors; the model's rows follow it. The extracted
+column is the whole run of .ci/run on a clean clone of commit 97791e5 on 2026-12-24 (`make test`:
+the unit tests, then `signoff run` on both configurations, SIGNOFF PASS on each), in which ota1 is
+its extracted layout (capacitance only, fingers merged) and every other cell its schematic; the
+ota1 rows' figures there equal those of `signoff run signoff/ota1.toml` in the same run, which ended
+SIGNOFF PASS (zero DRC errors, LVS match). signoff's own report labels every row of the
+cascaderatio configuration "met on the schematic", because that configuration is of kind models;
+the decks of these rows hold the project's extracted ota1 all the same (each run folder's
+cells.spice says "ota1, extracted by the project"), so this column says "extracted ota1".
+The schematic column, every cell as its schematic, is `signoff sim signoff/cascaderatio.toml
+BENCHES --schematic` of commit 3d32f10, whose density decks still drove the logic with the analog
+clk20; it was not rerun on today's decks, except mod_g1 at tt (`signoff sim
+signoff/cascaderatio.toml mod_g1 --corner tt --schematic` on 97791e5), whose figures stand after
+the arrow. Each cell gives tt / ss_cold / ff_hot; a single figure is a row set at typical alone.
+Nothing here comes from a model.
 
 | row (limit) | bench | extracted ota1 | schematic |
 |---|---|---|---|
-| ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33261 / 0.33261 / 0.33297 | 0.33309 / 0.33333 / 0.33273 |
-| ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26502 / 0.26454 / 0.26563 | 0.26514 / 0.26429 / 0.26599 |
-| ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77762 | −0.77762 |
-| power: supply power (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW |
+| ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33273 / 0.33333 / 0.33285 | 0.33309 / 0.33333 / 0.33273; tt on today's deck → 0.33236 |
+| ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26563 / 0.26441 / 0.26514 | 0.26514 / 0.26429 / 0.26599 |
+| ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77713 | −0.77762 |
+| power: supply power (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW; on today's deck → 0.625 mW |
 | startup: settling after a supply ramp (≤ 20 µs) | startup | 9.9 / 9.9 / 9.9 µs | 9.9 / 9.9 / 9.9 µs |
 | ota1_dc_gain (≥ 66 dB) | ota1_ol | 101.8 / 105.3 / 91.6 dB | 101.7 / 105.2 / 91.5 dB |
 | ota1_phase_margin (≥ 55°) | ota1_loop | 94.5 / 107.6 / 82.8° | 96.5 / 110.1 / 84.5° |
@@ -65,28 +73,26 @@ figure is a row set at typical alone. Nothing here comes from a model.
 | ota2_cm_phase_margin (≥ 45°) | ota2_cmloop | 75.6 / 77.4 / 75.3° | — |
 | fbsw_edge: charge per pair of fb edges, of I_fs·T (≤ 1e-4) | fbsw_edge | 1.6e-7 / 1.9e-7 / 2.9e-7 | — |
 | fbsw_edge_skew: the bench on fb_n 50 ps late (0.7 .. 1.3) | fbsw_edge_skew | 1.099 | — |
-| reset_v1 / reset_v2: left after a charged reset (≤ 10 / 6 mV) | reset | 0.11 / 0.61 / 0.41 mV, 0.36 / 0.21 / 0.51 mV | — |
-| the same, 20 samples at tt | reset | at most 5.44 mV, at most 1.33 mV | — |
-| overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26563 | 0.26563 |
+| reset_v1 / reset_v2: left after a charged reset (≤ 10 / 6 mV) | reset | 0.10 / 0.64 / 0.38 mV, 0.36 / 0.21 / 0.51 mV | — |
+| the same, 20 samples at tt | reset | at most 5.43 mV, at most 1.33 mV | — |
+| overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26502 | 0.26563 |
 | offset_scale: the offset bench's scale (0.009 .. 0.011) | offset_scale | 0.009999 | — |
 
-The model's rows come from the model bench, which simulates the blocks at the corner (ota1
-extracted) and runs the model on their figures; the agreement bench runs mod_g1's circuit beside
-the model and compares 128 periods after 32. The runs are `make datasheet` (model) and
-`signoff sim ... agree` at each corner and `make seq_bench`, all of 2026-12-24 on the tree that
-this README comes with, and `signoff sim ... seq_flow` of 2026-12-23 (rtl/seq.sv has not changed
-since); docs/datasheet.md names them.
+The model's rows come from the same whole run: the model bench simulates the blocks at the corner
+(ota1 extracted) and runs the model on their figures; the agreement bench runs mod_g1's circuit
+beside the model and compares 128 periods after 32; the sequencer's bench and its stock flow run
+once. docs/datasheet.md gives the long records and plots, which come from an earlier run.
 
 | row (limit) | bench | figure | source |
 |---|---|---|---|
-| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 91.6 / 88.4 / 91.2 dB | model |
-| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 88.4 dB | model |
-| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 32.7 / 24.9 / 33.4 dB | model |
-| model_agreement: model minus transistors (±0.005) | agree | 0.00048 / 0.00000 / 0.00096 | model and extracted |
+| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 90.57 / 88.18 / 90.99 dB | model |
+| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 88.18 dB | model |
+| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 32.35 / 26.44 / 32.75 dB | model |
+| model_agreement: model minus transistors (±0.005) | agree | 0.00048 / 0.00096 / 0.00192 | model and extracted |
 | seq_failures / seq_checks / seq_reset_unknowns | seq_bench | 0 / 349201 / 0 | model and RTL, Icarus |
 | seq_route_violations / seq_slack_slow / seq_slack_fast | seq_flow | 0 / 0.42 ns / 0.12 ns | routed sky130hd |
 
-The power row is set at typical; the schematic runs gave 0.542 and 0.711 mW at ss_cold and ff_hot.
+The power row is set at typical; the schematic runs of 3d32f10 gave 0.542 and 0.711 mW at ss_cold and ff_hot.
 A dash: the bench holds ota1 and its row is not an ota1 or whole-circuit row, so it was not run on
 the schematic. The project's own rows beside these, from the same whole run: the comparator's
 decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), systematic offset under 1 µV (limit ±10 mV;
@@ -129,6 +135,23 @@ on the pending list.
     make test       # the project's tests, then `signoff run` on signoff/ota1.toml and signoff/cascaderatio.toml, whole
 
 `make demo` fails when its simulation fails or prints no density.
+
+### Run times
+
+Measured on this machine (8 cores, AMD EPYC) on 2026-12-24, commit 97791e5:
+
+| run | wall time | CPU time |
+|---|---|---|
+| `make demo` on a built tree, machine otherwise idle | 223 s | 3.7 CPU-minutes |
+| .ci/run on a clean clone (installs, build, `make test`) | 14.4 minutes (868 s) | 79.0 CPU-minutes |
+| `make test` inside that run | 857 s | (within the 79.0) |
+
+The CPU-minutes are those that .ci/run prints on its `CI time:` line (user and system time of every
+process that it started). The whole-circuit transients are most of them: the ngspice logs of that
+run give 42.8 minutes (their elapsed times, each run on one thread) to mod_g1, mod_g4, mod_fs,
+mod_ovl, startup, the agreement bench's transistors and reset together (the block decks of the
+model and agreement benches print no times). On a 2-core machine the same work needs at least
+79.0 / 2 ≈ 40 minutes; that was not run.
 
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't

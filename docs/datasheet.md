@@ -62,34 +62,38 @@ Each cell gives tt / ss_cold / ff_hot (tt: typical, 1.8 V, 27 °C; ss_cold: slow
 column says whether a figure comes from the model, the schematic or the extracted layout of ota1
 (every other cell is its schematic), and which run gave it:
 
-- run A: the whole `signoff run signoff/cascaderatio.toml` of commit 3d32f10 (transistors, ota1
-  extracted);
-- run B: `make datasheet` on 2026-12-24 (the model bench at three corners, its parameters from its
-  own block simulations with ota1 extracted, each OTA's gain against swing among them; the long
-  records; OTA1's loop curves);
-- run C: `signoff sim signoff/cascaderatio.toml agree` at the three corners on 2026-12-24;
-- run D: `make seq_bench` on 2026-12-24, and `signoff sim signoff/cascaderatio.toml seq_flow` on
-  2026-12-23 (rtl/seq.sv unchanged since).
+- run A: the whole run of .ci/run on a clean clone of commit 97791e5 on 2026-12-24 (`make test`,
+  which ends with `signoff run` on both configurations: transistors with ota1 extracted, the model
+  bench and the agreement bench at three corners, the sequencer's bench and its stock flow).
+  signoff's report labels these rows "met on the schematic", because the configuration is of kind
+  models; the decks held the project's extracted ota1 all the same;
+- run B: `make datasheet` on 2026-12-24, with the block characterisation of the model bench as it
+  stood before commit d38be8f gave the model bench its own short decks (the model bench at three
+  corners, its parameters from its own block simulations with ota1 extracted, each OTA's gain
+  against swing among them; the long records; OTA1's loop curves). It gave SNDR 91.6 / 88.4 /
+  91.2 dB and a ripple rise of 32.7 / 24.9 / 33.4 dB, against run A's 90.57 / 88.18 / 90.99 dB and
+  32.35 / 26.44 / 32.75 dB; it was not rerun on today's characterisation, so its long records and
+  plots are of the earlier parameters.
 
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
-| density, gain one | X = 300, Y = 150 mV | 1/3 ± 0.01 | 0.33261 / 0.33261 / 0.33297 | extracted, run A |
-| density, gain four | X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26502 / 0.26454 / 0.26563 | extracted, run A |
-| density at full scale | X = 50, Y = 400 mV | −7/9 ± 0.01 | −0.77762 | extracted, run A |
-| density after overload | gain four at 4/3 of full scale, then X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26563 | extracted, run A |
+| density, gain one | X = 300, Y = 150 mV | 1/3 ± 0.01 | 0.33273 / 0.33333 / 0.33285 | extracted, run A |
+| density, gain four | X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26563 / 0.26441 / 0.26514 | extracted, run A |
+| density at full scale | X = 50, Y = 400 mV | −7/9 ± 0.01 | −0.77713 | extracted, run A |
+| density after overload | gain four at 4/3 of full scale, then X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26502 | extracted, run A |
 | supply power | VDD = 1.8 V | ≤ 2 mW | 0.625 mW | extracted, run A |
 | start-up | supply ramp, no initial conditions | ≤ 20 µs | 9.9 / 9.9 / 9.9 µs | extracted, run A |
 | ratio error at X = Y | 20 mismatch samples a corner | ±0.004 | −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 | extracted, run A |
 | OTA1 DC gain | | ≥ 66 dB | 101.8 / 105.3 / 91.6 dB | extracted, run A |
 | OTA1 phase margin | in its integrator | ≥ 55° | 94.5 / 107.6 / 82.8° | extracted, run A |
 | OTA1 input noise | 100 kHz, chopper static (an estimate from .noise) | ≤ 30 nV/√Hz | 20.0 nV/√Hz | extracted, run A |
-| SNDR | −6 dBFS sine, gain one, 1 kHz band, 2^17 periods | ≥ 84 dB | 91.6 / 88.4 / 91.2 dB | model, run B |
-| SNDR, stretch | the same | ≥ 90 dB | 91.6 / 88.4 / 91.2 dB (missed at ss_cold) | model, run B |
-| ripple rise, stretch | 10 mV at 156.25 kHz on X, against no ripple | ≤ 3 dB | 32.7 / 24.9 / 33.4 dB (missed) | model, run B |
-| model against transistors | X = 300, Y = 150 mV, gain one, 128 periods after 32 | ±0.005 | 0.00048 / 0.00000 / 0.00096 | model and extracted, run C |
-| sequencer bench | around the model, in Icarus | 0 failures, ≥ 1000 checks | 0 failures in 349201 checks | run D |
-| sequencer reset | outputs unknown after reset, Icarus | 0 | 0 | run D |
-| sequencer, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.42 ns (slow), 0.12 ns (fast) | run D |
+| SNDR | −6 dBFS sine, gain one, 1 kHz band, 2^17 periods | ≥ 84 dB | 90.57 / 88.18 / 90.99 dB | model, run A |
+| SNDR, stretch | the same | ≥ 90 dB | 90.57 / 88.18 / 90.99 dB (missed at ss_cold) | model, run A |
+| ripple rise, stretch | 10 mV at 156.25 kHz on X, against no ripple | ≤ 3 dB | 32.35 / 26.44 / 32.75 dB (missed) | model, run A |
+| model against transistors | X = 300, Y = 150 mV, gain one, 128 periods after 32 | ±0.005 | 0.00048 / 0.00096 / 0.00192 | model and extracted, run A |
+| sequencer bench | around the model, in Icarus | 0 failures, ≥ 1000 checks | 0 failures in 349201 checks | run A |
+| sequencer reset | outputs unknown after reset, Icarus | 0 | 0 | run A |
+| sequencer, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.42 ns (slow), 0.12 ns (fast) | run A |
 
 The comparator's own rows, the stability of each amplifier's common-mode loop, the reset and the
 feedback-edge rows are in the README's results table.

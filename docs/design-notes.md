@@ -272,7 +272,8 @@ was its schematic or its extracted layout.
     the three corners side by side, 2026-12-24). It did not shorten CI: `.ci/run` on a clean clone
     of 6e2981a took 103 minutes (spec step 4677 s). The path that sets it is the first wave of
     whole-circuit runs and then mod_ovl, which signoff starts only after the locked rows' runs
-    because its row is the project's own. The aim stays missed (signoff/pending, ci_time).
+    because its row is the project's own. The aim stayed missed then (a ci_time row in
+    signoff/pending, removed when notes 49 to 52 met it; see the end of this section).
 47. **OTA2's swing stops at a junction drop, and the model had no swing at all.** The model took
     each OTA as linear, so the two-tap figures of note 43 said nothing of what the swings cost.
     ota1_swing and ota2_swing (benches/model/, run by the model bench at each corner and by
@@ -402,3 +403,10 @@ was its schematic or its extracted layout.
     ngspice-45. The whole-circuit decks now end with `rusage all` too (note 49). This supersedes
     note 46's finding that the 0.5 ns ceiling has to stay: the step is fine where the figures
     are read, and coarse elsewhere.
+
+With notes 49 to 52, .ci/run on a clean clone of 97791e5 (8 cores, 2026-12-24) took 14.4 minutes
+and 79.0 CPU-minutes (its `CI time:` line), both configurations SIGNOFF PASS; `make test` took
+857 s of it. The ngspice logs of that run give 42.8 minutes (their elapsed times, each run on one
+thread) to the whole-circuit transients and reset (mod_g1 10.0, mod_g4 9.9, agree's transistors
+7.7, startup 5.3, mod_ovl 4.2, mod_fs 3.2, reset 2.5). The ci_time row is gone from
+signoff/pending.
