@@ -28,7 +28,8 @@ module model_run;
     real   v1_start = 0.0;
     real   v2_start = 0.0;
 
-    // Open the bitstream file and release the reset after 1 us
+    // Open the bitstream file and release the reset at 1012.5 ns, between two clk20 edges (the
+    // transistor benches release it mid-way between edges too), so no edge shares its instant
     initial begin
         if (!$value$plusargs("periods=%d", periods) || periods < 1)
             $fatal(1, "model_run: give +periods=N, N at least 1");
@@ -37,7 +38,7 @@ module model_run;
         settle = (periods / 2 < 1024) ? periods / 2 : 1024;
         fd = $fopen(path, "w");
         if (fd == 0) $fatal(1, "model_run: can't write %s", path);
-        #1000 rst_n = 1'b1;
+        #1012.5 rst_n = 1'b1;
     end
 
     // Stop a run that gives no strobes
