@@ -20,12 +20,7 @@ comp: the comparator's decision delay at 1 mV, its offset from slow ramps, and i
 * its input (decisions inverted or alternating at any input within +-12 mV). chgtol = 10 aC and
 * trtol = 1 let the step follow the latch; checked against a 2 ps fixed-step run.
 .options chgtol=1e-17 trtol=1 num_threads=1 klu
-vdd vdd 0 {vdd}
-vmc vdd vddc 0
-iib vdd ibias 10u
-xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 0 bias
-vib1 ib1 0 {vdd-0.7}
-vib2 ib2 0 {vdd-0.7}
+.include inc/comp_supply.spice
 * differential input vd (volts) as a PWL of the periods above
 vd vd 0 pwl(0 1m {t0+0*tper+600n} 1m {t0+0*tper+605n} -1m {t0+1*tper+600n} -1m {t0+1*tper+605n} 1m
 + {t0+2*tper+600n} 1m {t0+2*tper+605n} -1m {t0+3*tper+600n} -1m {t0+3*tper+605n} 1m
@@ -33,66 +28,10 @@ vd vd 0 pwl(0 1m {t0+0*tper+600n} 1m {t0+0*tper+605n} -1m {t0+1*tper+600n} -1m {
 + {t0+6*tper+600n} 1m {t0+6*tper+605n} -1m {t0+7*tper+600n} -1m {t0+7*tper+605n} 1m
 + {t0+8*tper+600n} 1m {t0+8*tper+605n} -1m {t0+9*tper+600n} -1m {t0+9*tper+605n} -12m
 + {t0+10*tper} -12m {t0+130*tper} 12m {t0+250*tper} -12m)
-esp sp vcm2 vd 0 0.5
-esn sn vcm2 vd 0 -0.5
-rsp sp out2p 5k
-rsn sn out2n 5k
-cop out2p 0 1p
-con out2n 0 1p
-vck ck 0 pulse(0 {vdd} {t0-0.5n} 1n 1n 399n {tper})
-rck ck clk 50
-xc out2p out2n clk cmp ibc vddc 0 comp
-ccmp cmp 0 20f
+.include inc/comp_load.spice
 .control
 tran 0.5n 202u
-let tp = 800n
-let t0 = 2u
-* supply from the deck's parameter, read back from the clock's high level
-meas tran vhi find v(clk) at=2.2u
-let vth = vhi/2
-* ---- delay and sign: periods 2..9 (input +1 mV in even periods, -1 mV in odd ones) ---------
-let delay_max = 0
-let bad = 0
-let p = 2
-while p < 10
-  let te = t0 + p*tp
-  let tw = te - 5n
-  let tr = te + 50n
-  let tclk = -1
-  let tc = -1
-  let dec = -10
-  meas tran tclk when v(clk)=$&vth rise=1 td=$&tw
-  meas tran tc when v(cmp)=$&vth cross=1 td=$&tw
-  meas tran dec find v(cmp) at=$&tr
-  if tclk < 0
-    let bad = bad + 1
-  end
-  if tc < 0
-    let bad = bad + 1
-  end
-  if tc > te + 100n
-    let bad = bad + 1
-  end
-  if dec < -1
-    let bad = bad + 1
-  end
-  * the decision must follow the input's sign: 1 in even periods (+1 mV), 0 in odd ones
-  let odd = p - 2*floor(p/2)
-  let got = dec gt vth
-  if odd + got <> 1
-    echo "comp: period $&p decided against the sign of its 1 mV input"
-    let bad = bad + 1
-  end
-  if tc - tclk > delay_max
-    let delay_max = tc - tclk
-  end
-  let p = p + 1
-end
-if bad > 0
-  echo "comp: cmp did not follow the alternating +-1 mV input within 100 ns of every edge, no figure printed"
-  quit 1
-end
-let delay_ns = delay_max*1e9
+.include inc/comp_delay.spice
 let tia = t0 + 2*tp
 let tib = t0 + 10*tp
 let idd = 0

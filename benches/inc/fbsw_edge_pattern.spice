@@ -4,54 +4,9 @@
 * du2 (u's change over the two windows of 4 periods, uV), vm1, vm2 (mean v1, mV), sr, sf (ps from
 * ph to phn at vth, rising and falling edge) and dvt (u's step over a whole period, uV).
 
-* Start from the pattern's first state, fb = 1 and chop = 0, at v1s
-alterparam tper = $tp
-alterparam v1set = $v1s
-alterparam dfbn = $dly
-alterparam fba = 1
-alterparam cha = 0
-alterparam chx = $cx
-alterparam tfb = 850n
-alterparam tch = 1650n
-alterparam chw = 1600n
-alterparam chp = 3200n
-alterparam tcor = 50n
-alterparam dsv1 = 0
-alterparam dsv2 = 0
-let v1want = $v1s
-.include fbsw_edge_op.spice
-if opfail > 0
-  echo "fbsw_edge: operating point not linear at the start of $tag"
-  quit 1
-end
-
-* Move the servo to the pattern's mean, in two parameters of six digits each
-let s = v(sv)
-if $cx = 1
-  let dsv = const.s_chopped - s
-else
-  let dsv = const.s_static - s
-end
-set dsv1 = $&dsv
-let dsvr = dsv - ($dsv1)
-set dsv2 = $&dsvr
-alterparam dsv1 = $dsv1
-alterparam dsv2 = $dsv2
-alterparam nsfrac = $nsok
-reset
+.include fbsw_edge_start.spice
 tran 1n 9.3u
-
-* Check the swing and the summing nodes over the run
-let vd = v(vgp) - v(vgn)
-let swp = maximum(abs(v(out1p) - v(vcm1)))
-let swn = maximum(abs(v(out1n) - v(vcm1)))
-let swing = 0.5*(swp + swn + abs(swp - swn))
-let vdmax = maximum(abs(vd))
-echo "fbsw_edge: $tag: |out1 - vcm1| up to $&swing V, |vd| up to $&vdmax V"
-if swing gt 0.35 | vdmax gt 50m
-  echo "fbsw_edge: out1 or the summing nodes left their linear range in $tag"
-  quit 1
-end
+.include fbsw_edge_swing.spice
 
 * Measure u and the mean of v1 over the windows
 let u = v(out1p) - v(out1n) + vd

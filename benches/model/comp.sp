@@ -1,7 +1,7 @@
 model comp: the comparator's decision delay at 1 mV and its threshold by successive approximation
-* comp.sp's circuit: the comparator with the bias cell, out2p/out2n at vcm2 through 5 kOhm and 1 pF
-* per side, clk_cmp 0..VDD with 1 ns edges through 50 Ohm, 1.25 MHz, high for 400 ns from each rising
-* edge (the sampling instant).
+* comp.sp's circuit (inc/comp_supply.spice, inc/comp_load.spice): the comparator with the bias
+* cell, out2p/out2n at vcm2 through 5 kOhm and 1 pF per side, clk_cmp 0..VDD with 1 ns edges through
+* 50 Ohm, 1.25 MHz, high for 400 ns from each rising edge (the sampling instant).
 * Periods 0..9: the input alternates +1 mV, -1 mV (changed 600 ns after each edge), and delay_ns is
 * the slowest of periods 2..9, from clk_cmp at VDD/2 to cmp at VDD/2, as in comp.sp.
 * Periods 10..23: a bench-only search moves the input by 6 mV, 3 mV, ... (halved each period) down
@@ -17,12 +17,7 @@ model comp: the comparator's decision delay at 1 mV and its threshold by success
 * default chgtol steps over.
 * KLU is not selected: it slows this deck more than tenfold.
 .options chgtol=1e-17 trtol=1 num_threads=1
-vdd vdd 0 {vdd}
-vmc vdd vddc 0
-iib vdd ibias 10u
-xb vdd 0 ibias ib1 ib2 ibc vcm1 vcm2 0 bias
-vib1 ib1 0 {vdd-0.7}
-vib2 ib2 0 {vdd-0.7}
+.include ../inc/comp_supply.spice
 
 * Drive +-1 mV in periods 0..9 and +-0.1 mV in periods 24..27 about the search's node
 vpat vd sar pwl(0 1m {t0+0*tper+600n} 1m {t0+0*tper+605n} -1m {t0+1*tper+600n} -1m {t0+1*tper+605n} 1m
@@ -41,57 +36,11 @@ rsar sar 0 1e15
 bsar sar 0 i = (v(cmp) > {vdd/2} ? 1 : -1)*v(win)*{search_current}*pow(2, -floor((time - {search_start})/{tper}))
 + *(time < {search_end})
 
-esp sp vcm2 vd 0 0.5
-esn sn vcm2 vd 0 -0.5
-rsp sp out2p 5k
-rsn sn out2n 5k
-cop out2p 0 1p
-con out2n 0 1p
-vck ck 0 pulse(0 {vdd} {t0-0.5n} 1n 1n 399n {tper})
-rck ck clk 50
-xc out2p out2n clk cmp ibc vddc 0 comp
-ccmp cmp 0 20f
+.include ../inc/comp_load.spice
 
 .control
 tran 0.5n 23.7u
-let tp = 800n
-let t0 = 2u
-meas tran vhi find v(clk) at=2.2u
-let vth = vhi/2
-
-* Time each decision of periods 2..9 and check its sign
-let delay_max = 0
-let bad = 0
-let p = 2
-while p < 10
-  let te = t0 + p*tp
-  let tw = te - 5n
-  let tr = te + 50n
-  let tclk = -1
-  let tc = -1
-  let dec = -10
-  meas tran tclk when v(clk)=$&vth rise=1 td=$&tw
-  meas tran tc when v(cmp)=$&vth cross=1 td=$&tw
-  meas tran dec find v(cmp) at=$&tr
-  if tclk < 0 | tc < 0 | tc gt te + 100n | dec < -1
-    let bad = bad + 1
-  end
-  let odd = p - 2*floor(p/2)
-  let got = dec gt vth
-  if odd + got <> 1
-    echo "model comp: period $&p decided against the sign of its 1 mV input"
-    let bad = bad + 1
-  end
-  if tc - tclk gt delay_max
-    let delay_max = tc - tclk
-  end
-  let p = p + 1
-end
-if bad > 0
-  echo "model comp: cmp did not follow the alternating +-1 mV input within 100 ns of every edge, no figure printed"
-  quit 1
-end
-let delay_ns = delay_max*1e9
+.include ../inc/comp_delay.spice
 
 * Read the search's result and check it inside the search's reach of +-12 mV
 let tend = t0 + 24*tp

@@ -15,6 +15,7 @@ model fbsw_edge: feedback edge charge per transition pair, without and with chop
 .control
 set num_threads=1
 set bad = 0
+set dly = 0
 .include ../inc/fbsw_edge_ops.spice
 if $bad = 1
   echo "model fbsw_edge: no figure printed"
@@ -42,55 +43,12 @@ foreach tag rep alt altc repc
     set cx = 1
   end
 
-  * Find the starting operating point
-  alterparam tper = $tp
-  alterparam v1set = $v1s
-  alterparam dfbn = 0
-  alterparam fba = 1
-  alterparam cha = 0
-  alterparam chx = $cx
-  alterparam tfb = 850n
-  alterparam tch = 1650n
-  alterparam chw = 1600n
-  alterparam chp = 3200n
-  alterparam tcor = 50n
-  alterparam dsv1 = 0
-  alterparam dsv2 = 0
-  let v1want = $v1s
-  .include ../inc/fbsw_edge_op.spice
-  if opfail > 0
-    echo "model fbsw_edge: operating point not linear at the start of $tag"
-    quit 1
-  end
-
-  * Move the servo to the pattern's mean, in two parameters of six digits each
-  let s = v(sv)
-  if $cx = 1
-    let dsv = const.s_chopped - s
-  else
-    let dsv = const.s_static - s
-  end
-  set dsv1 = $&dsv
-  let dsvr = dsv - ($dsv1)
-  set dsv2 = $&dsvr
-  alterparam dsv1 = $dsv1
-  alterparam dsv2 = $dsv2
-  alterparam nsfrac = $nsok
-  reset
+  * Find the starting operating point, then move the servo to the pattern's mean
+  .include ../inc/fbsw_edge_start.spice
   let tstop = $ws + 3.25u
   tran 1n $&tstop
 
-  * Check the swing and the summing nodes over the run
-  let vd = v(vgp) - v(vgn)
-  let swp = maximum(abs(v(out1p) - v(vcm1)))
-  let swn = maximum(abs(v(out1n) - v(vcm1)))
-  let swing = 0.5*(swp + swn + abs(swp - swn))
-  let vdmax = maximum(abs(vd))
-  echo "model fbsw_edge: $tag: |out1 - vcm1| up to $&swing V, |vd| up to $&vdmax V"
-  if swing gt 0.35 | vdmax gt 50m
-    echo "model fbsw_edge: out1 or the summing nodes left their linear range in $tag"
-    quit 1
-  end
+  .include ../inc/fbsw_edge_swing.spice
 
   * Measure u over the window, and the mean of v1
   let u = (v(out1p) - v(out1n) + vd)*1e6
