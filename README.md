@@ -138,20 +138,24 @@ on the pending list.
 
 ### Run times
 
-Measured on this machine (8 cores, AMD EPYC) on 2026-12-24, commit 97791e5:
+Measured on this machine (8 cores, AMD EPYC) on 2026-12-24; each row names its commit:
 
 | run | wall time | CPU time |
 |---|---|---|
-| `make demo` on a built tree, machine otherwise idle | 223 s | 3.7 CPU-minutes |
-| .ci/run on a clean clone (installs, build, `make test`) | 14.4 minutes (868 s) | 79.0 CPU-minutes |
+| `make demo` on a built tree of 97791e5, machine otherwise idle | 223 s | 3.7 CPU-minutes |
+| .ci/run on a clean clone of 97791e5 (installs, build, `make test`) | 14.4 minutes (868 s) | 79.0 CPU-minutes |
 | `make test` inside that run | 857 s | (within the 79.0) |
+| .ci/run on a clean clone of fa1b746 (benches share their circuit includes; every figure equal to 97791e5's) | 17.0 minutes (1025 s) | 93.4 CPU-minutes |
+| `make test` inside that run | 1008 s | (within the 93.4) |
 
 The CPU-minutes are those that .ci/run prints on its `CI time:` line (user and system time of every
-process that it started). The whole-circuit transients are most of them: the ngspice logs of that
-run give 42.8 minutes (their elapsed times, each run on one thread) to mod_g1, mod_g4, mod_fs,
-mod_ovl, startup, the agreement bench's transistors and reset together (the block decks of the
-model and agreement benches print no times). On a 2-core machine the same work needs at least
-79.0 / 2 ≈ 40 minutes; that was not run.
+process that it started). The whole-circuit transients are most of them: the ngspice logs of the
+first run give 42.8 minutes (their elapsed times, each run on one thread) to mod_g1, mod_g4,
+mod_fs, mod_ovl, startup, the agreement bench's transistors and reset together (the block decks of
+the model and agreement benches print no times). The second run is slower with the same decks
+(mod_g1 at tt took 254 s against 200 s of ngspice's time), so this machine's speed varies by about
+a fifth from run to run. On a 2-core machine the same work needs at least 79.0 / 2 to 93.4 / 2, 40
+to 47 minutes; that was not run.
 
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't

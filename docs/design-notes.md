@@ -408,5 +408,7 @@ With notes 49 to 52, .ci/run on a clean clone of 97791e5 (8 cores, 2026-12-24) t
 and 79.0 CPU-minutes (its `CI time:` line), both configurations SIGNOFF PASS; `make test` took
 857 s of it. The ngspice logs of that run give 42.8 minutes (their elapsed times, each run on one
 thread) to the whole-circuit transients and reset (mod_g1 10.0, mod_g4 9.9, agree's transistors
-7.7, startup 5.3, mod_ovl 4.2, mod_fs 3.2, reset 2.5). The ci_time row is gone from
-signoff/pending.
+7.7, startup 5.3, mod_ovl 4.2, mod_fs 3.2, reset 2.5). A second run, on a clean clone of fa1b746
+(the benches' shared includes), took 17.0 minutes and 93.4 CPU-minutes with every figure equal to
+the first run's; mod_g1 at tt took 254 s against 200 s, so the machine itself ran slower. The
+ci_time row is gone from signoff/pending.
