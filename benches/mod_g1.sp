@@ -3,7 +3,7 @@ mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: densit
 * bits.txt and tools/density.py (the bench's post script) prints its sinc2-weighted density over
 * the 256 periods after 32 settling periods. inc/mod_decisions.spice checks the comparator's
 * decisions against the sign of its input over the same window.
-.param xin=0.3 yin=0.15 rng=0
+.param xin=0.3 yin=0.15 rng=0 trel=10.0125u
 .include inc/mod_circuit.spice
 .include inc/mod_logic.spice
 .control

@@ -3,7 +3,7 @@ mod_g4: whole modulator on transistors, X = 240 mV, Y = 210 mV, gain four: densi
 * bits.txt and tools/density.py (the bench's post script) prints its sinc2-weighted density over
 * the 256 periods after 32 settling periods. inc/mod_decisions.spice checks the comparator's
 * decisions against the sign of its input over the same window.
-.param xin=0.24 yin=0.21 rng=1
+.param xin=0.24 yin=0.21 rng=1 trel=10.0125u
 .include inc/mod_circuit.spice
 .include inc/mod_logic.spice
 .control

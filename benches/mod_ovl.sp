@@ -1,6 +1,6 @@
 mod_ovl: whole modulator on transistors, gain four beyond full scale, then back in range with no reset
 * X = 300 mV, Y = 150 mV asks a density of 4/3 at gain four. The post script reads strobes 81..336.
-.param xin=0.3 yin=0.15 rng=1
+.param xin=0.3 yin=0.15 rng=1 trel=10.0125u
 .include inc/mod_circuit.spice
 .include inc/mod_logic.spice
 .control

@@ -1,9 +1,11 @@
 startup: whole circuit from a supply ramp with no initial conditions
-* VDD ramps 0 -> vdd in 5 us; rst_n rises at 10.0125 us and the loop runs at
-* X = 300 mV, Y = 150 mV, gain one. Figure: time from 90 % supply until the bias (the reference
-* diode and both common-mode references) and the output common modes of both OTAs stay within
-* 10 mV of their final values (the mean over 36..40 us), each taken as its mean over a clock period.
-.param xin=0.3 yin=0.15 rng=0
+* VDD ramps 0 -> vdd in 5 us (90 % at 4.5 us); rst_n rises 1 us later, at 5.5125 us, between two
+* clk20 edges, and the loop runs at X = 300 mV, Y = 150 mV, gain one. Figure: time from 90 % supply
+* until the bias (the reference diode and both common-mode references) and the output common modes
+* of both OTAs stay within 10 mV of their final values (the mean over 36..40 us), each taken as its
+* mean over a clock period. The final common modes are then judged against vcm1 and vcm2, and the
+* post script reads the bits after 8 periods of settling.
+.param xin=0.3 yin=0.15 rng=0 trel=5.5125u
 .include inc/mod_circuit.spice
 
 * Run clk20 as an analog pin here: a 1 ns edge through 50 Ohm into the pin's load. The density
@@ -15,8 +17,9 @@ xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
 .include inc/seq.spice
 .control
 set num_threads=1
-save v(vdd) v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n)
+save v(vdd) v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n) v(bs) v(bs_strobe)
 tran 2n 40u
+wrdata bits.txt v(bs) v(bs_strobe)
 meas tran vdd_end find v(vdd) at=39u
 let thr = 0.9*vdd_end
 meas tran t90 when v(vdd)=$&thr rise=1
@@ -72,6 +75,12 @@ end
 let settle_inst_us = (t_inst - t90)*1e6
 let settle_us = (t_settle - t90)*1e6
 print settle_us settle_inst_us
+
+* Judge each final output common mode against its own reference
+* A common-mode loop locked in a wrong state settles too, so settle_us alone would pass it.
+let cm1_err_mv = abs(mean(cm1[i1,i2]) - mean(vr1[i1,i2]))*1e3
+let cm2_err_mv = abs(mean(cm2[i1,i2]) - mean(vr2[i1,i2]))*1e3
+print cm1_err_mv cm2_err_mv
 rusage all
 .endc
 .end

@@ -268,6 +268,29 @@ def test_bad_window_fails(window, word):
     assert_fails(run(write_stream("badwindow", repeat([1, 1, -1], 300)), window=window), [word])
 
 
+def test_rest_takes_every_strobe_after_the_skip():
+    """Eight settling bits, then 30 of one in three: the plain mean is -1/3, over 30 bits."""
+    bits = [1] * 8 + repeat([1, -1, -1], 30)
+    res = run(write_stream("rest", bits), window=("--skip", 8, "--rest", "--mean"))
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "mean") == pytest.approx(-1 / 3, abs=1e-6)
+    assert figure(res.stdout, "window_first") == 9
+    assert figure(res.stdout, "window_count") == 30
+
+
+def test_mean_is_flat_not_triangular():
+    """+1 +1 -1 -1 -1 -1: mean -1/3, weighted (1 + 2 - 3 - 3 - 2 - 1)/12 = -1/2."""
+    bits = [1, 1, -1, -1, -1, -1]
+    res = run(write_stream("flat", bits), window=("--skip", 0, "--rest", "--mean"))
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "mean") == pytest.approx(-1 / 3, abs=1e-6)
+    assert figure(res.stdout, "density") == pytest.approx(-1 / 2, abs=1e-6)
+
+
+def test_rest_with_too_few_strobes_fails():
+    assert_fails(run(write_stream("rest_short", [1] * 9), window=("--skip", 8, "--rest")), ["9", "2 or more"])
+
+
 # ---- the format ngspice really writes --------------------------------------------------------------
 
 def test_reads_the_cosimulation_output():

@@ -88,6 +88,10 @@ def main(argv=None):
                     help=f"strobes left out before the window (default {SETTLE}: the window starts at strobe {SETTLE + 1})")
     ap.add_argument("--count", type=int, default=WINDOW,
                     help=f"strobes in the window (default {WINDOW})")
+    ap.add_argument("--rest", action="store_true",
+                    help="take every strobe after the skipped ones into the window, in place of --count")
+    ap.add_argument("--mean", action="store_true",
+                    help="also print the plain mean of the window's bits (mean = ...)")
     ap.add_argument("file", help="file written by `wrdata FILE v(bs) v(bs_strobe)`")
     args = ap.parse_args(argv)
 
@@ -105,14 +109,20 @@ def main(argv=None):
     # Read the bits and weigh the window
     try:
         bits = bits_at_strobes(read_wrdata(args.file), args.vdd)
-        d = density(bits, args.skip, args.count)
+        count = len(bits) - args.skip if args.rest else args.count
+        if count < 2:
+            raise DensityError(f"only {len(bits)} bs_strobe rising edges; the window after the "
+                               f"{args.skip} left out needs 2 or more")
+        d = density(bits, args.skip, count)
     except DensityError as exc:
         print(f"density.py: {exc}", file=sys.stderr)
         return 1
     print(f"density = {d:.6f}")
+    if args.mean:
+        print(f"mean = {sum(bits[args.skip:args.skip + count]) / count:.6f}")
     print(f"bits = {len(bits)}")
     print(f"window_first = {args.skip + 1}")
-    print(f"window_count = {args.count}")
+    print(f"window_count = {count}")
     return 0
 
 

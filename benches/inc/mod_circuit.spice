@@ -1,6 +1,7 @@
 * Whole-circuit bench around the modulator
-* The deck sets xin and yin (X and Y, volts) and rng (1 selects gain four), and adds the
-* sequencer: inc/mod_logic.spice in the density runs, an analog clk20 in the start-up bench.
+* The deck sets xin and yin (X and Y, volts), rng (1 selects gain four) and trel (rst_n's release),
+* and adds the sequencer: inc/mod_logic.spice in the density runs, an analog clk20 in the start-up
+* bench.
 
 * Ramp the supply and the bias current together, with no initial conditions
 vdd vdd 0 pwl(0 0 5u {vdd})
@@ -18,10 +19,10 @@ rsyn syn yn 1k
 vrng srng 0 dc {rng*vdd}
 rsrng srng rng 1k
 
-* Release rst_n through 50 Ohm into the pin's load, mid-way between two clk20 edges (10.0125 us,
-* between 10.000 and 10.025 us): on an edge the sequencer started one clock early or late from run
-* to run. Period 0 then starts at 10.15 us.
-vrst srst 0 pwl(0 0 10.012u 0 10.013u {vdd})
+* Release rst_n at trel through 50 Ohm into the pin's load. The decks put trel mid-way between two
+* clk20 edges (10.0125 us lies between 10.000 and 10.025 us), because on an edge the sequencer
+* started one clock early or late from run to run. Period 0 starts 137.5 ns after trel.
+vrst srst 0 pwl(0 0 {trel-0.5n} 0 {trel+0.5n} {vdd})
 rrst srst rst_n 50
 crst rst_n 0 0.2p
 

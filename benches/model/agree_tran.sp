@@ -5,7 +5,7 @@ agree_tran: whole modulator on transistors for the agree bench, X = 300 mV, Y = 
 * sides use it (tools/agree_bench.py). rst_n rises at 10.0125 us, period 0 starts
 * at 10.15 us, and the 160th strobe comes near 140.6 us (mod_g1's 33rd near 39.05 us): the run
 * stops at 143 us.
-.param xin=0.3 yin=0.15 rng=0
+.param xin=0.3 yin=0.15 rng=0 trel=10.0125u
 .include ../inc/mod_circuit.spice
 .include ../inc/mod_logic.spice
 .control
