@@ -247,7 +247,7 @@ model_records: all
 datasheet: model_records
 	signoff sim benches/datasheet.toml loop_curve --corner tt,ss_cold,ff_hot --out build/datasheet/sim
 	$(PYTHON) tools/datasheet_plots.py --model $(RECORDS_SIM) --records build/records/model-records.csv \
-	  --loop build/datasheet --out docs
+	  --loop build/datasheet --out docs --run "make datasheet at $$(git describe --always --dirty 2>/dev/null || echo 'no commit')"
 
 # ---- Sequencer: its bench around the model, and the stock flow --------------------------------
 seq_bench:

@@ -11,7 +11,7 @@ comp: the comparator's decision delay at 1 mV, its offset from slow ramps, and i
 * the mean of the rising and falling thresholds (hyst_mv their difference).
 * Each of periods 2..9 must also decide the sign of its input (read 50 ns after the edge): a latch
 * that only toggles, or decides by its last state, fails here instead of passing the delay part.
-* Not covered: mismatch (random offset is not sampled; offset_mv is the systematic part), noise,
+* Not covered: mismatch (offset_mv is the systematic part; comp_offset.sp samples the random one), noise,
 * supply ripple, input common modes other than vcm2, and ota2's own output as the source.
 .param tper=800n t0=2u
 * Step control. The StrongARM resolves in about 0.15 ns on nodes of a few fF (a few fC). With the

@@ -1,4 +1,4 @@
-mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: density 1/3; supply power
+mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: density 1/3, supply power, input currents
 * Every analog block is transistors; the sequencer runs in d_cosim. The bitstream is written to
 * bits.txt and tools/density.py (the bench's post script) prints its sinc2-weighted density over
 * the 256 periods after 32 settling periods. inc/mod_decisions.spice checks the comparator's
@@ -7,11 +7,24 @@ mod_g1: whole modulator on transistors, X = 300 mV, Y = 150 mV, gain one: densit
 .include inc/mod_circuit.spice
 .include inc/mod_logic.spice
 .control
+* Keep the sensor sources' currents for each pin's input current
+save vxp#branch vxn#branch vyp#branch vyn#branch
 .include inc/mod_run.spice
 * Supply power over the measured window: VDD's current includes ibias and every cell's drivers.
 meas tran iavg avg vdd#branch from=$&t_first to=$&t_last
 let power_mw = -iavg*vdd_end*1000
 print power_mw
+* Average each sensor pin's current into the IP over the same window. ngspice gives a source's
+* current into its positive terminal, which is the current out of the pin, so the sign is turned.
+meas tran ixp avg vxp#branch from=$&t_first to=$&t_last
+meas tran ixn avg vxn#branch from=$&t_first to=$&t_last
+meas tran iyp avg vyp#branch from=$&t_first to=$&t_last
+meas tran iyn avg vyn#branch from=$&t_first to=$&t_last
+let i_xp_ua = -ixp*1e6
+let i_xn_ua = -ixn*1e6
+let i_yp_ua = -iyp*1e6
+let i_yn_ua = -iyn*1e6
+print i_xp_ua i_xn_ua i_yp_ua i_yn_ua
 .include inc/mod_decisions.spice
 rusage all
 .endc
