@@ -145,24 +145,26 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2100 0 0 {name=MRAP W=8 L=0.35 nf=2 mult
 C {lab_pin.sym} -400 2130 0 0 {name=l_MRAP_D sig_type=std_logic lab=zp}
 C {lab_pin.sym} -440 2100 0 1 {name=l_MRAP_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} -400 2070 0 0 {name=l_MRAP_S sig_type=std_logic lab=out2n}
-C {lab_pin.sym} -400 2100 0 0 {name=l_MRAP_B sig_type=std_logic lab=out2n}
+C {lab_pin.sym} -400 2100 0 0 {name=l_MRAP_B sig_type=std_logic lab=VDD}
 T {shorts C2 so ota2 closes its loop through
 Rz2 and R2 alone; it carries only R2's current.
-Well on out2n: Vsg 0.81 V at ss_cold leaves
-about 0.16 V, enough to clear C2 in 0.3 us} -570 2145 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2100 0 0 {name=MRAN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+Well on VDD: a well on out2n let zp forward-bias
+the drain junction once v2 passed a diode drop} -570 2145 0 0 0.13 0.13 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2100 0 0 {name=MRAN W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l_MRAN_D sig_type=std_logic lab=zp}
 C {lab_pin.sym} -20 2100 0 1 {name=l_MRAN_G sig_type=std_logic lab=rstd}
 C {lab_pin.sym} 20 2130 0 0 {name=l_MRAN_S sig_type=std_logic lab=out2n}
 C {lab_pin.sym} 20 2100 0 0 {name=l_MRAN_B sig_type=std_logic lab=VSS}
-T {lvt NMOS beside it: conducts at tt and ff} -150 2145 0 0 0.13 0.13 {}
+T {lvt NMOS beside it, twice the old width: with the
+PMOS well on VDD the pair is 1.6 kOhm at ss_cold,
+under the 1.8 kOhm that cleared C2 before} -150 2145 0 0 0.13 0.13 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2100 0 1 {name=MRBP W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 2130 0 1 {name=l_MRBP_D sig_type=std_logic lab=zn}
 C {lab_pin.sym} 440 2100 0 0 {name=l_MRBP_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 400 2070 0 1 {name=l_MRBP_S sig_type=std_logic lab=out2p}
-C {lab_pin.sym} 400 2100 0 1 {name=l_MRBP_B sig_type=std_logic lab=out2p}
+C {lab_pin.sym} 400 2100 0 1 {name=l_MRBP_B sig_type=std_logic lab=VDD}
 T {the mirror of MRAP, zn to out2p} 270 2145 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2100 0 0 {name=MRBN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2100 0 0 {name=MRBN W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 2070 0 0 {name=l_MRBN_D sig_type=std_logic lab=zn}
 C {lab_pin.sym} 820 2100 0 1 {name=l_MRBN_G sig_type=std_logic lab=rstd}
 C {lab_pin.sym} 860 2130 0 0 {name=l_MRBN_S sig_type=std_logic lab=out2p}
@@ -173,24 +175,26 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -420 2520 0 0 {name=MROP1 W=16 L=0.35 nf=4 mu
 C {lab_pin.sym} -400 2550 0 0 {name=l_MROP1_D sig_type=std_logic lab=out2n}
 C {lab_pin.sym} -440 2520 0 1 {name=l_MROP1_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} -400 2490 0 0 {name=l_MROP1_S sig_type=std_logic lab=out2p}
-C {lab_pin.sym} -400 2520 0 0 {name=l_MROP1_B sig_type=std_logic lab=out2p}
-T {well on out2p. ota2 is a transconductor: across
-0.20 kOhm (tt) to 0.56 kOhm (ss_cold) its
+C {lab_pin.sym} -400 2520 0 0 {name=l_MROP1_B sig_type=std_logic lab=VDD}
+T {well on VDD. ota2 is a transconductor: across
+0.11 kOhm (tt) to 0.50 kOhm (ss_cold) its
 offset current leaves a fraction of its input
 offset on v2, where the C2 loop alone leaves
 1.5 times it} -570 2565 0 0 0.13 0.13 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2520 0 0 {name=MRON W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2520 0 0 {name=MRON W=24 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2490 0 0 {name=l_MRON_D sig_type=std_logic lab=out2p}
 C {lab_pin.sym} -20 2520 0 1 {name=l_MRON_G sig_type=std_logic lab=rstd}
 C {lab_pin.sym} 20 2550 0 0 {name=l_MRON_S sig_type=std_logic lab=out2n}
 C {lab_pin.sym} 20 2520 0 0 {name=l_MRON_B sig_type=std_logic lab=VSS}
-T {lvt NMOS beside them: conducts at tt and ff} -150 2565 0 0 0.13 0.13 {}
+T {lvt NMOS beside them, three times the old width:
+it carries most of the short at ss_cold, where the
+PMOS with its well on VDD has lost its overdrive} -150 2565 0 0 0.13 0.13 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 2520 0 1 {name=MROP2 W=16 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 2550 0 1 {name=l_MROP2_D sig_type=std_logic lab=out2p}
 C {lab_pin.sym} 440 2520 0 0 {name=l_MROP2_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 400 2490 0 1 {name=l_MROP2_S sig_type=std_logic lab=out2n}
-C {lab_pin.sym} 400 2520 0 1 {name=l_MROP2_B sig_type=std_logic lab=out2n}
-T {well on out2n, the mirror of MROP1} 270 2565 0 0 0.13 0.13 {}
+C {lab_pin.sym} 400 2520 0 1 {name=l_MROP2_B sig_type=std_logic lab=VDD}
+T {well on VDD, the mirror of MROP1} 270 2565 0 0 0.13 0.13 {}
 T {Wire loads} -1100 2940 0 0 0.4 0.4 {}
 C {capa.sym} -630 3040 0 0 {name=Cw_VG2p m=1 value=50f}
 C {lab_pin.sym} -630 3010 0 0 {name=l_Cw_VG2p_p sig_type=std_logic lab=VG2p}
