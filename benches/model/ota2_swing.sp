@@ -8,9 +8,9 @@ ota2_swing: second-integrator OTA, DC gain against differential output swing
 * Offset the servo to its target
 * The circuit's servo integrates out2p - out2n at 1 uS into sv, and this source takes 1 uS times
 * v2set out of it, so that the servo settles at v2 = v2set. The out1 stand-ins keep their +-0.2 V
-* bound. v2 stops near one junction drop (0.75 V fast and hot, 0.97 V slow and cold), where
-* rcint2's output reset switch conducts through its drain junction into the well that it shares
-* with the lower output, and a +-0.4 V bound reached no further level.
+* bound. A level ends where ota2's output stage leaves the linear range: the CMFB then lets the
+* common mode go, or the bound can't drive v2 any further. A level that is not reached prints no
+* dc_gain_db_N, and the sign-off row, which reads the gain at 1.0 V, then fails.
 isvt sv 0 {1u*v2set}
 
 .control
