@@ -412,3 +412,51 @@ thread) to the whole-circuit transients and reset (mod_g1 10.0, mod_g4 9.9, agre
 (the benches' shared includes), took 17.0 minutes and 93.4 CPU-minutes with every figure equal to
 the first run's; mod_g1 at tt took 254 s against 200 s, so the machine itself ran slower. The
 ci_time row is gone from signoff/pending.
+
+## Second integrator swing
+
+53. **OTA2's swing stopped at rcint2's output short** (design review E2). ota2_swing held v2 only
+    to 0.87 / 0.97 / 0.75 V (tt / ss_cold / ff_hot) and gave 35.2 / 43.3 / 7.6 dB at 0.7 V, while
+    the one-tap loop on the model takes v2 to 1.04 V at -1 dBFS at ff_hot. Cause: the output
+    short's PMOS devices (MROP1, MROP2) and the C2 switches' (MRAP, MRBP) had their wells on out2p
+    or out2n, so past about a junction drop of v2 a drain junction into the well on the lower
+    output conducted (8.5 uA at 0.87 V at tt). Each of those junctions is also a vertical PNP's
+    emitter into the substrate. Fix: all four wells on VDD. The body effect then takes most of the
+    PMOS halves' overdrive at ss_cold, so the NMOS halves are wider, MRON 24 um (was 8) and MRAN,
+    MRBN 8 um (were 4). A scratch deck of the switches alone, both sides at VDD/2 and not kept,
+    gives the short 110 / 496 / 73 Ohm against 204 / 565 / 145 Ohm before, and each C2 switch
+    349 / 1628 / 231 Ohm against 551 / 1810 / 381 Ohm. The figures below come from `signoff sim
+    signoff/cascaderatio.toml BENCH --corner C` on the circuit of 8e744a6 (ota1 extracted, every
+    other cell its schematic); "before" is the same command on aef4739 or the README's CI run.
+
+    | bench | figure | before | after |
+    |---|---|---|---|
+    | ota2_swing | highest level held | 0.7 / 0.7 / 0.7 V | 1.4 / 1.2 / 1.4 V |
+    | ota2_swing | dc_gain_db_70 | 35.23 / 43.29 / 7.61 dB | 42.50 / 43.40 / 41.06 dB |
+    | ota2_swing | dc_gain_db_100 | not reached | 39.08 / 37.71 / 38.75 dB |
+    | reset | v2_left_mv | 0.36 / 0.21 / 0.51 mV | 0.38 / 0.22 / 0.53 mV |
+    | reset, 20 samples at tt | v2_left_mv, largest | 1.33 mV | 1.24 mV |
+    | ota2_loop | pm_deg | 71.7 / 71.0 / 73.2 | 71.6 / 70.9 / 73.1 |
+    | ota2_cmloop | pm_deg | 75.6 / 77.4 / 75.3 | 75.5 / 77.2 / 75.2 |
+    | model | sndr_db | 90.57 / 88.18 / 90.99 dB | 90.32 / 88.32 / 91.21 dB |
+    | model | ripple_rise_db | 32.35 / 26.44 / 32.75 dB | 29.54 / 25.72 / 34.78 dB |
+    | mod_g1 | density | 0.33273 / 0.33333 / 0.33285 | 0.33273 / 0.33333 / 0.33285 |
+    | mod_g1 | wrong_decisions | 0 / 0 / 0 | 0 / 0 / 0 |
+    | offset, 20 samples | err_ratio, range at tt | -0.00102 .. 0.00086 | -0.00102 .. 0.00086 |
+    | startup | settle_us | 9.9 / 9.9 / 9.9 us | 9.9 / 9.9 / 9.9 us |
+
+    mod_g1's power is 0.625 / 0.542 / 0.711 mW, as in the README. The offset ranges at ss_cold and
+    ff_hot, and ota1_ol, ota1_loop, ota1_cmloop, ota1_noise and fbsw_edge at tt, print the
+    README's figures.
+
+    A level of ota2_swing now ends where OTA2's output stage leaves its linear range (the output
+    common mode more than 20 mV off vcm2). The last level held leaves 0.2 to 0.3 V between each
+    output and its rail. At 2.0 / 3.2 / 2.3 CPU-seconds a corner (its run.sp rerun in the run
+    folder) the deck joins CI with a project row, ota2_swing_gain, which asks for at least 30 dB
+    at 1.0 V at every corner. The model bench now reads OTA2's gain at 1.0 to 1.4 V (1.2 V at
+    ss_cold) from the bench in place of gain 1. At -1 dBFS at ff_hot (build/model/model_run on
+    that run's model.params, seed 1) the model's v2 reaches 1.09 V, between the 1.0 and 1.2 V
+    levels, which the level table already holds. With those levels read as saturated, as before, v2 stopped at
+    0.88 V. Over seeds 1 to 6 of the model at tt the mean SNDR is 91.52 dB before and 91.55 dB
+    after, and the mean ripple rise 32.5 and 31.1 dB (1.1 and 1.4 dB rms between seeds). At
+    ss_cold and ff_hot the means after are 88.74 and 92.11 dB, 27.2 and 35.3 dB.
