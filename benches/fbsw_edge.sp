@@ -8,6 +8,7 @@ fbsw_edge: feedback edge error per transition pair
 set num_threads=1
 set bad = 0
 set dly = 0
+set chh = 0
 .include inc/fbsw_edge_ops.spice
 if $bad = 1
   echo "fbsw_edge: no figure printed"

@@ -14,6 +14,7 @@ if $bad = 1
   quit 1
 end
 set cx = 0
+set chh = 0
 
 * Run both patterns and the shifted one with no planted delay, as fbsw_edge does
 set dly = 0

@@ -34,4 +34,5 @@ setplot const
 let i_fs = -10m*((s10 + s11) - (s00 + s01))/2
 let i_fs_ua = i_fs*1e6
 let s_static = (s00 + s10)/2
+let s_static1 = (s01 + s11)/2
 let s_chopped = (s00 + s01 + s10 + s11)/4

@@ -1,14 +1,20 @@
 * fbsw edge pattern start
-* Needs tag, tp (tper), v1s (v1 at the start), cx (1 toggles chop) and dly (fb_n's delay). Finds the
-* pattern's first operating point, moves the servo to its mean and resets, ready for a tran.
+* Needs tag, tp (tper), v1s (v1 at the start), cx (1 toggles chop), dly (fb_n's delay) and chh (chop's
+* level before its first toggle, or held). Finds the pattern's first operating point, moves the servo
+* to its mean and resets, ready for a tran.
 
-* Start from the pattern's first state, fb = 1 and chop = 0, at v1s
+* Start from the pattern's first state, fb = 1 and chop = chh, at v1s
 alterparam tper = $tp
 alterparam v1set = $v1s
 alterparam dfbn = $dly
 alterparam fba = 1
-alterparam cha = 0
-alterparam chx = $cx
+alterparam cha = $chh
+set chxs = $chh
+if $cx = 1
+  let chxv = 1 - $chh
+  set chxs = $&chxv
+end
+alterparam chx = $chxs
 alterparam tfb = 850n
 alterparam tch = 1650n
 alterparam chw = 1600n
@@ -28,7 +34,11 @@ let s = v(sv)
 if $cx = 1
   let dsv = const.s_chopped - s
 else
-  let dsv = const.s_static - s
+  if $chh = 1
+    let dsv = const.s_static1 - s
+  else
+    let dsv = const.s_static - s
+  end
 end
 set dsv1 = $&dsv
 let dsvr = dsv - ($dsv1)
