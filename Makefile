@@ -232,14 +232,17 @@ model_deadband: build/model/model_run
 	$(PYTHON) tools/model_deadband.py --params $(PARAMS)
 
 # Long records on the model, outside CI: the model bench's parameters at three corners, then
-# density against input, SNDR against level, the two-tap feedback, the budget and the seeds
-# (docs/model-records.md)
+# density against input, SNDR against level, the two-tap feedback, the budget, the seeds and the
+# worst mismatch sample of fbsw_edge at tt (docs/model-records.md)
 RECORDS_SIM := build/records/sim/spec/model
 .PHONY: model_records datasheet seq_bench seq_flow
 
 model_records: all
 	signoff sim signoff/cascaderatio.toml model --corner tt,ss_cold,ff_hot --out build/records/sim
+	@# Keep going past a missed fbsw_edge_mismatch row: model_records.py fails unless all 20 samples printed e
+	-signoff sim signoff/cascaderatio.toml fbsw_edge_sample --corner tt --samples 20 -j 2 --out build/records/edge
 	$(PYTHON) tools/model_records.py --work build/records \
+	  --edge-samples build/records/edge/spec/fbsw_edge_sample --edge-count 20 \
 	  --params tt=$(RECORDS_SIM)/tt/model.params ss_cold=$(RECORDS_SIM)/ss_cold/model.params \
 	  ff_hot=$(RECORDS_SIM)/ff_hot/model.params --out docs/model-records.md
 

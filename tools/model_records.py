@@ -24,6 +24,7 @@ def say(message):
     print(f"records: {message}", file=sys.stderr, flush=True)
 
 
+EDGE = re.compile(r"^e = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 PEAKS = re.compile(r"\|v1\| up to ([0-9.eE+-]+) V and \|v2\| up to ([0-9.eE+-]+) V after them")
 # terms that the budget removes one at a time: name, then the parameters set and to what
 # ("e_edge" means the corner's own e_edge, which leaves no chop charge that follows the current)
@@ -186,6 +187,42 @@ def budget(binary, corners, work, periods, jobs):
         return list(pool.map(one, tasks))
 
 
+def worst_edge(samples, count):
+    """The mismatch sample with the largest |e| in fbsw_edge_sample's run folders: (name, e, samples)."""
+    found = []
+    for log in sorted(Path(samples).glob("*sample_*/run.log")):
+        match = EDGE.search(log.read_text())
+        if not match:
+            raise RuntimeError(f"{log}: no line e = ...")
+        found.append((log.parent.name, float(match.group(1))))
+    if len(found) != count:
+        raise RuntimeError(f"{samples}: {len(found)} samples' run.log, {count} expected")
+    say(f"edge charge: {len(found)} samples, e from {min(e for _, e in found):.3g} to {max(e for _, e in found):.3g}")
+    name, e = max(found, key=lambda item: abs(item[1]))
+    return name, e, len(found)
+
+
+def edge_mismatch(binary, corners, work, periods, jobs, worst):
+    """SNDR at -6 dBFS with the worst sample's e in place of each corner's own e_edge."""
+    _, e_worst, _ = worst
+
+    def one(item):
+        corner, params = item
+        values = read_params(params)
+        # Move e_chop with e_edge, so the chop charge that follows the current stays the corner's
+        shift = e_worst - float(values["e_edge"])
+        changes = {"e_edge": f"{e_worst:.6e}", "e_chop": f"{float(values['e_chop']) + shift:.6e}"}
+        edited = work / f"edge_{corner}.params"
+        with_terms(params, changes, edited)
+        bits = work / f"edge_{corner}.txt"
+        run_model(binary, edited, bits, periods, ["+gain=1", "+sine_dbfs=-6", "+sine_hz=353.1"])
+        return corner, float(values["e_edge"]), spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
+
+    say(f"edge charge: {len(corners)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, corners.items()))
+
+
 def seed_spread(binary, corners, work, periods, jobs):
     """SNDR at -6 dBFS over the noise seeds 1 to 6, at each corner."""
     tasks = [(corner, params, seed) for corner, params in corners.items() for seed in range(1, 7)]
@@ -201,7 +238,7 @@ def seed_spread(binary, corners, work, periods, jobs):
         return list(pool.map(one, tasks))
 
 
-def write_tables(out, table, lin, sndr, taps, terms, seeds, corners, periods_lin, periods_sndr):
+def write_tables(out, table, lin, sndr, taps, terms, seeds, edge, worst, corners, periods_lin, periods_sndr):
     with open(table, "w", newline="") as fh:
         writer = csv.writer(fh)
         writer.writerow(["kind", "corner", "gain", "x_mv", "y_mv", "ideal", "density", "error", "level_dbfs", "sndr_db"])
@@ -257,6 +294,17 @@ def write_tables(out, table, lin, sndr, taps, terms, seeds, corners, periods_lin
               "| corner | term removed | SNDR (dB) |", "|---|---|---|"]
     for corner, name, value in terms:
         lines.append(f"| {corner} | {name} | {value:.1f} |")
+    sample, e_worst, samples_run = worst
+    lines += ["", f"## Edge charge of the worst mismatch sample (-6 dBFS, gain one, {periods_sndr} periods a record)", "",
+              f"The mismatch samples of fbsw_edge run at typical only (fbsw_edge_sample, {samples_run} samples at tt).",
+              f"The sample with the largest |e| ({sample}, e = {e_worst:.3e}) stands in for every corner:",
+              "its e replaces each corner's e_edge, and e_chop moves with it, so the chop charge that",
+              "follows the current stays the corner's own. Chop toggles in the loop and the part of e",
+              "that ota1's input offset brings flips with it, so this is the loop with that part unchopped.", "",
+              "| corner | e_edge of the corner | SNDR (dB) | e of the worst sample | SNDR (dB) |", "|---|---|---|---|---|"]
+    nominal = {corner: value for corner, name, value in terms if name == "nothing"}
+    for corner, e_own, value in edge:
+        lines.append(f"| {corner} | {e_own:.2e} | {nominal[corner]:.1f} | {e_worst:.2e} | {value:.1f} |")
     lines += ["", f"## Spread over the noise seeds (-6 dBFS, gain one, {periods_sndr} periods a record)", "",
               "The model bench and the tables above use seed 1.", "",
               "| corner | seed 1 | 2 | 3 | 4 | 5 | 6 | lowest | highest |", "|---|---|---|---|---|---|---|---|---|"]
@@ -271,6 +319,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="density against input and SNDR against level on the model")
     parser.add_argument("--binary", default=str(ROOT / "build" / "model" / "model_run"))
     parser.add_argument("--params", nargs="+", required=True, help="CORNER=FILE for each corner")
+    parser.add_argument("--edge-samples", required=True,
+                        help="fbsw_edge_sample's run folders from signoff sim with --samples (spec/fbsw_edge_sample)")
+    parser.add_argument("--edge-count", type=int, default=20, help="samples that must each have printed e")
     parser.add_argument("--work", default=str(ROOT / "build" / "records"))
     parser.add_argument("--out", default=str(ROOT / "docs" / "model-records.md"))
     parser.add_argument("--periods-lin", type=int, default=2 ** 14)
@@ -290,6 +341,7 @@ def main(argv=None):
         return 2
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
+    worst = worst_edge(args.edge_samples, args.edge_count)
 
     # Run both sweeps, then write the tables
     lin = linearity(args.binary, corners, work, args.periods_lin, args.jobs)
@@ -297,8 +349,9 @@ def main(argv=None):
     taps = two_tap(args.binary, corners, work, args.periods_sndr, args.jobs)
     terms = budget(args.binary, corners, work, args.periods_sndr, args.jobs)
     seeds = seed_spread(args.binary, corners, work, args.periods_sndr, args.jobs)
-    write_tables(Path(args.out), work / "model-records.csv", lin, sndr, taps, terms, seeds, corners,
-                 args.periods_lin, args.periods_sndr)
+    edge = edge_mismatch(args.binary, corners, work, args.periods_sndr, args.jobs, worst)
+    write_tables(Path(args.out), work / "model-records.csv", lin, sndr, taps, terms, seeds, edge, worst,
+                 corners, args.periods_lin, args.periods_sndr)
     missed = sum(1 for _, _, _, _, ideal, measured in lin if abs(measured - ideal) > DENSITY_BAR)
     say(f"{len(lin)} linearity points, {missed} over {DENSITY_BAR}; tables in {args.out}")
     return 0
