@@ -460,3 +460,52 @@ ci_time row is gone from signoff/pending.
     0.88 V. Over seeds 1 to 6 of the model at tt the mean SNDR is 91.52 dB before and 91.55 dB
     after, and the mean ripple rise 32.5 and 31.1 dB (1.1 and 1.4 dB rms between seeds). At
     ss_cold and ff_hot the means after are 88.74 and 92.11 dB, 27.2 and 35.3 dB.
+
+## Feedback edges under mismatch
+
+54. **fbsw_edge found no operating point under some mismatch seeds** (design review E1). Of ten
+    samples at tt, samples 5, 7, 9 and 10 failed at every start, each on one check only: "the
+    output common mode is not at vcm1". Scratch `op` runs on sample 5's netlist (not kept) reached
+    the same point from starts at 0.45, 0.55 and 0.7 of VDD, linear in every other respect, with
+    out1's common mode at 1.032 V and vcm1 at 0.991 V. Cause: the check took ota1's CMFB offset
+    (41 mV in that sample) for a false state, as the summing-node check once took ota1's input
+    offset (note 37). Fix: the fbsw_edge benches no longer compare the common mode with vcm1. They
+    check the voltage across each of ota1's devices instead, as the ota1 benches do
+    (benches/inc/ota1_devcheck.spice, 80 mV), since a false state shows as a collapsed device. The
+    servo, swing and summing-node checks keep their limits. All 20 samples at tt now find their
+    operating point at the first start. fbsw_edge prints e = 1.6456e-7 / 1.9426e-7 / 2.8954e-7
+    (tt / ss_cold / ff_hot) and fbsw_edge_skew 1.0991 at tt, as before (`signoff sim
+    signoff/cascaderatio.toml fbsw_edge fbsw_edge_skew --corner tt,ss_cold,ff_hot -j 2`, fbsw on
+    its schematic, ota1 extracted).
+55. **The spread of e under mismatch comes from ota1's offset, not from the switches.** The row
+    fbsw_edge_mismatch runs benches/fbsw_edge_sample.sp, fbsw_edge.sp's circuit with each pattern
+    once over one window at reltol 1e-4 (the model's deck without its chopped patterns), and the
+    same pair of patterns with chop held at 1. At nominal it prints e = 9.87e-8 / 1.40e-8 /
+    2.53e-7 against fbsw_edge.sp's 1.65e-7 / 1.94e-7 / 2.90e-7, within 2e-7 at every corner. Over
+    20 samples at tt (`signoff sim signoff/cascaderatio.toml fbsw_edge_sample --corner tt
+    --samples 20 -j 2`) e spreads from −2.01e-4 to 1.48e-4 and 9 samples exceed 1e-4, in 609 s of
+    ngspice time for all 20. e follows vd0_mv, the summing nodes' difference at the alternating
+    pattern's start (−3.06 to 4.50 mV): a line fit gives −4.92e-5 per mV, correlation −0.991, and
+    1.4e-5 rms left over. An offset planted in series with ota1's VGp input on the nominal netlist
+    at tt (scratch runs, not kept) gave e = −9.32e-5 at +2 mV and +9.35e-5 at −2 mV, and −5.76e-5
+    at +2 mV with the two 30 fF wire loads removed. Cause: at each fb edge A moves from one summing
+    node to the other and B the opposite way, so the capacitance on A and B (about 160 fF in all,
+    60 fF of it the wire loads) is recharged by the summing nodes' difference. Both edges move the
+    charge the same way, 2(C_A + C_B)·Vos per pair. With chop held at 1 the offset reaches the
+    summing nodes with the other sign: sample 8 gave vd0 = −4.40 mV and e = +2.15e-4, against
+    +4.50 mV and −2.01e-4 with chop at 0. In the loop chop toggles. On sample 8 the model's
+    fbsw_edge deck gave e_chop = 5.40e-4 against 5.74e-4 at nominal. The mean of the two chop
+    states (e_pair) is the crossing's own charge, from −3.4e-5 to 2.3e-5 over the 20 samples
+    (1.5e-5 rms). Not mended: the gates' area, dummy devices or equal drive act on e_pair only,
+    and larger switches add capacitance on A and B, which raises the offset's share. Every sample
+    under 1e-4 with chop held at 0 needs ota1's offset under about 1.3 mV at the summing nodes, or
+    the capacitance on A and B cut to under a third (with e_pair's 3.4e-5 left in both). Neither lies in fbsw's gates, so cells/fbsw.sch
+    is unchanged and fbsw_edge_mismatch is printed missed.
+56. **The model took the nominal e only.** `make model_records` now runs the 20 samples and runs
+    the model at −6 dBFS with the worst sample's e (sample 8, −2.01e-4, taken at tt for every
+    corner) as e_edge, with e_chop moved by the same amount so that the chop charge that follows
+    the current stays each corner's own. With the model bench's parameters of this tree, seed 1
+    and 131072 periods (the records' own functions, not the whole target) SNDR is 91.1 / 85.9 /
+    90.3 dB against 90.6 / 88.2 / 91.0 dB with each corner's own e_edge (tt's rise lies within the
+    0.7 to 1.2 dB that one seed scatters, note 51). The model keeps the
+    offset's part of e unchopped here, so the loss is larger than the loop's own.
