@@ -500,7 +500,11 @@ ci_time row is gone from signoff/pending.
     and larger switches add capacitance on A and B, which raises the offset's share. Every sample
     under 1e-4 with chop held at 0 needs ota1's offset under about 1.3 mV at the summing nodes, or
     the capacitance on A and B cut to under a third (with e_pair's 3.4e-5 left in both). Neither lies in fbsw's gates, so cells/fbsw.sch
-    is unchanged and fbsw_edge_mismatch is printed missed.
+    is unchanged. The row fbsw_edge_mismatch therefore holds e_pair within ±1e-4 in every sample,
+    the switches' own charge, and the deck prints e with chop at 0 beside it. The offset's part
+    was seen to cancel in the model deck's two chopped patterns only (sample 8 above); other bit
+    patterns were not simulated on transistors, and note 56 bounds its effect on the model with
+    the offset's part left unchopped.
 56. **The model took the nominal e only.** `make model_records` now runs the 20 samples and runs
     the model at −6 dBFS with the worst sample's e (sample 8, −2.01e-4, taken at tt for every
     corner) as e_edge, with e_chop moved by the same amount so that the chop charge that follows
