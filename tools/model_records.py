@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE_MV = 450.0
 # density row of the transistor benches, used as the bar of the linearity records
 DENSITY_BAR = 0.01
+SUM_V = 0.45                                  # X + Y of the sine records, volts
+GAIN4_DBFS = -6 - 20 * math.log10(4)          # -6 dBFS of gain four's full scale, on gain one's
 SNDR_ROW_DB = 84.0
 
 
@@ -223,6 +225,26 @@ def edge_mismatch(binary, corners, work, periods, jobs, worst):
         return list(pool.map(one, corners.items()))
 
 
+def gain_four(binary, corners, work, periods, jobs):
+    """SNDR at gain four, with a sine at -6 dBFS of gain four's own full scale."""
+
+    def one(item):
+        corner, params = item
+        bits = work / f"gain4_{corner}.txt"
+        run_model(binary, params, bits, periods, ["+gain=4", f"+sine_dbfs={GAIN4_DBFS:.4f}", "+sine_hz=353.1"])
+        return corner, spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
+
+    say(f"gain four: {len(corners)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, corners.items()))
+
+
+def noise_uv(sine_dbfs, sndr_db):
+    """In-band noise and distortion referred to X - Y, uV rms: the sine's X - Y over its SNDR."""
+    amplitude = SUM_V * 10 ** (sine_dbfs / 20)
+    return amplitude / math.sqrt(2) * 10 ** (-sndr_db / 20) * 1e6
+
+
 def seed_spread(binary, corners, work, periods, jobs):
     """SNDR at -6 dBFS over the noise seeds 1 to 6, at each corner."""
     tasks = [(corner, params, seed) for corner, params in corners.items() for seed in range(1, 7)]
@@ -238,7 +260,7 @@ def seed_spread(binary, corners, work, periods, jobs):
         return list(pool.map(one, tasks))
 
 
-def write_tables(out, table, lin, sndr, taps, terms, seeds, edge, worst, corners, periods_lin, periods_sndr):
+def write_tables(out, table, lin, sndr, four, taps, terms, seeds, edge, worst, corners, periods_lin, periods_sndr):
     with open(table, "w", newline="") as fh:
         writer = csv.writer(fh)
         writer.writerow(["kind", "corner", "gain", "x_mv", "y_mv", "ideal", "density", "error", "level_dbfs", "sndr_db"])
@@ -263,9 +285,16 @@ def write_tables(out, table, lin, sndr, taps, terms, seeds, edge, worst, corners
         lines.append(f"| {corner} | {gain} | {x} | {y} | {ideal:.5f} | {measured:.5f} | {error:+.5f} | "
                      f"{'met' if abs(error) <= DENSITY_BAR else 'missed'} |")
     lines += ["", f"## SNDR against level (gain one, 1 kHz band, {periods_sndr} periods a record)", "",
-              "| corner | level (dBFS) | SNDR (dB) |", "|---|---|---|"]
+              "The last column is the in-band noise and distortion referred to X - Y (X + Y = 450 mV):",
+              "the sine's rms X - Y divided by its SNDR.", "",
+              "| corner | level (dBFS) | SNDR (dB) | noise referred to X - Y (uV rms) |", "|---|---|---|---|"]
     for corner, level, value in sndr:
-        lines.append(f"| {corner} | {level} | {value:.1f} |")
+        lines.append(f"| {corner} | {level} | {value:.1f} | {noise_uv(level, value):.2f} |")
+    lines += ["", f"## Gain four ({periods_sndr} periods a record)", "",
+              f"A sine at -6 dBFS of gain four's full scale ({GAIN4_DBFS:.2f} dBFS of gain one's), X + Y = 450 mV.", "",
+              "| corner | SNDR (dB) | noise referred to X - Y (uV rms) |", "|---|---|---|"]
+    for corner, value in four:
+        lines.append(f"| {corner} | {value:.1f} | {noise_uv(GAIN4_DBFS, value):.2f} |")
     lines += ["", f"## Two-tap feedback ({periods_sndr} periods a record)", "",
               "One tap is the circuit as built; two taps feed half of each feedback unit from the bit",
               "four periods earlier, with the direct path into the second integrator (model/loop.sv,",
@@ -346,11 +375,12 @@ def main(argv=None):
     # Run both sweeps, then write the tables
     lin = linearity(args.binary, corners, work, args.periods_lin, args.jobs)
     sndr = sndr_levels(args.binary, corners, work, args.periods_sndr, args.jobs)
+    four = gain_four(args.binary, corners, work, args.periods_sndr, args.jobs)
     taps = two_tap(args.binary, corners, work, args.periods_sndr, args.jobs)
     terms = budget(args.binary, corners, work, args.periods_sndr, args.jobs)
     seeds = seed_spread(args.binary, corners, work, args.periods_sndr, args.jobs)
     edge = edge_mismatch(args.binary, corners, work, args.periods_sndr, args.jobs, worst)
-    write_tables(Path(args.out), work / "model-records.csv", lin, sndr, taps, terms, seeds, edge, worst,
+    write_tables(Path(args.out), work / "model-records.csv", lin, sndr, four, taps, terms, seeds, edge, worst,
                  corners, args.periods_lin, args.periods_sndr)
     missed = sum(1 for _, _, _, _, ideal, measured in lin if abs(measured - ideal) > DENSITY_BAR)
     say(f"{len(lin)} linearity points, {missed} over {DENSITY_BAR}; tables in {args.out}")
