@@ -109,26 +109,28 @@ C {lab_pin.sym} -1030 550 0 0 {name=l_MPCP_S sig_type=std_logic lab=Up}
 C {lab_pin.sym} -1030 580 0 0 {name=l_MPCP_B sig_type=std_logic lab=VDD}
 T {10 uA; lvt so that its gate stays well above
 VSS at ss_cold} -1200 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} -630 580 0 0 {name=MCP1 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -630 580 0 0 {name=MCP1 W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -610 610 0 0 {name=l_MCP1_D sig_type=std_logic lab=Up}
 C {lab_pin.sym} -650 580 0 1 {name=l_MCP1_G sig_type=std_logic lab=ph2}
 C {lab_pin.sym} -610 550 0 0 {name=l_MCP1_S sig_type=std_logic lab=Tp}
 C {lab_pin.sym} -610 580 0 0 {name=l_MCP1_B sig_type=std_logic lab=VDD}
-T {straight; Vsg about 1.3 V: Ron about 1 kOhm,
-10 mV at 10 uA} -780 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} -210 580 0 0 {name=MCP3 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {straight; lvt at its least L (0.35): 0.55 V of
+overdrive at ss_cold, Ron about 1 kOhm, 10 mV at
+10 uA; W = 8, since a wider switch's capacitance
+on Tp and Up added chop charge} -780 625 0 0 0.13 0.13 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -210 580 0 0 {name=MCP3 W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -190 610 0 0 {name=l_MCP3_D sig_type=std_logic lab=Un}
 C {lab_pin.sym} -230 580 0 1 {name=l_MCP3_G sig_type=std_logic lab=ph1}
 C {lab_pin.sym} -190 550 0 0 {name=l_MCP3_S sig_type=std_logic lab=Tp}
 C {lab_pin.sym} -190 580 0 0 {name=l_MCP3_B sig_type=std_logic lab=VDD}
 T {crossed} -360 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} 210 580 0 1 {name=MCP4 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 210 580 0 1 {name=MCP4 W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 190 610 0 1 {name=l_MCP4_D sig_type=std_logic lab=Up}
 C {lab_pin.sym} 230 580 0 0 {name=l_MCP4_G sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 190 550 0 1 {name=l_MCP4_S sig_type=std_logic lab=Tn}
 C {lab_pin.sym} 190 580 0 1 {name=l_MCP4_B sig_type=std_logic lab=VDD}
 T {crossed} 60 625 0 0 0.13 0.13 {}
-C {sky130_fd_pr/pfet_01v8.sym} 630 580 0 1 {name=MCP2 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 630 580 0 1 {name=MCP2 W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 610 610 0 1 {name=l_MCP2_D sig_type=std_logic lab=Un}
 C {lab_pin.sym} 650 580 0 0 {name=l_MCP2_G sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 610 550 0 1 {name=l_MCP2_S sig_type=std_logic lab=Tn}

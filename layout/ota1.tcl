@@ -208,23 +208,21 @@ foreach sx {1 -1} {
     stack -23.005 $yPLbD 1 4
 
     # Place the chopper and cascode
-    # Each switch is two single fingers, because the generator staggers the gate contacts of
-    # short fingers. The inner switch's drain crosses the axis to the other side's U track.
+    # Each switch is one lvt device of two fingers, sources on the outer strips. The inner
+    # switch's drain crosses the axis to the other side's U track.
     set own [side $yUp $yUn]; set other [side $yUn $yUp]
-    foreach {base x0} {MCP3 -1.84 MCP1 -5.02} {
+    foreach {base x0} {MCP3 -2.68 MCP1 -5.11} {
         set name [side $base [string map {MCP3 MCP4 MCP1 MCP2} $base]]
-        device ${name}a pfet_01v8 4 0.15 1 $x0 $yPC 0 1
-        device ${name}b pfet_01v8 4 0.15 1 [expr {$x0-1.59}] $yPC 0 1
-        foreach part {a b} {
-            lead $name$part 0 u $yT
-            lead $name$part 1 u [expr {$base eq "MCP3" ? $other : $own}] 0.45
-        }
-        hwire m1 [prop ${name}a pb] [expr {[strip ${name}b 0]-0.115}] [expr {[strip ${name}a 1]+0.115}] 0.23
+        device $name pfet_01v8_lvt 4 0.35 2 $x0 $yPC 0 1
+        leads $name {0 2} u $yT
+        lead $name 1 u [expr {$base eq "MCP3" ? $other : $own}] 0.45
+        strap $name b
     }
 
     # Feed the chopper gates from the phase tracks
-    gate [side MCP3 MCP4]b b [expr {-3.43+0.545}] $yph1
-    gate [side MCP1 MCP2]a b [expr {-5.02+0.545}] $yph2
+    set inner [side MCP3 MCP4]; set outer [side MCP1 MCP2]
+    gate $inner b [expr {[strip $inner 0]+0.32}] $yph1
+    gate $outer b [expr {[strip $outer 0]+0.32}] $yph2
 
     # Place the CMFB-driven top source and the cascode
     set cmsource [side MPTCP MPTCN]; set casc [side MPCP MPCN]
@@ -238,8 +236,8 @@ foreach sx {1 -1} {
     lead $casc 1 d $yAp
 
     # Draw the T, U and Ap tracks
-    hwire m1 $yT [strip $cmsource 1] [strip [side MCP3 MCP4]a 0]
-    hwire m1 $own [strip $casc 0] 2.665
+    hwire m1 $yT [strip $cmsource 1] [strip $inner 2]
+    hwire m1 $own [strip $casc 0] [expr {-[strip $inner 1]}]
     hwire m1 $yAp -15.465 [strip $casc 1]
     stack -15.465 $yAp 1 4
 
