@@ -38,6 +38,9 @@ vo2n out2n 0 {0.5*vdd}
 gsv sv 0 out1p out1n 1e-9
 rsv sv 0 1e12
 csv sv 0 1
+
+* Start near the linear state, as the other static ota1 benches do
+.nodeset v(out1p)={0.55*vdd} v(out1n)={0.55*vdd}
 .control
 set num_threads=1
 op
