@@ -513,3 +513,50 @@ ci_time row is gone from signoff/pending.
     90.3 dB against 90.6 / 88.2 / 91.0 dB with each corner's own e_edge (tt's rise lies within the
     0.7 to 1.2 dB that one seed scatters, note 51). The model keeps the
     offset's part of e unchopped here, so the loss is larger than the loop's own.
+
+## Output chopper
+
+57. **The PMOS output chopper near its threshold at ss_cold** (design review E4). MCP1 to MCP4
+    (pfet_01v8, W = 8, L = 0.15, bulk on VDD) had about 0.15 V of overdrive at ss_cold, where Tp
+    sits at 1.21 V and the switch's Vth with body effect is about 1.05 V, so each carried 20 mV
+    at 10 uA. Fix: pfet_01v8_lvt at the kit's least lvt length, W = 8, L = 0.35, nf = 2, bulk
+    still on VDD, each switch drawn as one two-finger device in the mirrored core (`signoff run
+    signoff/ota1.toml`: SIGNOFF PASS, DRC and LVS clean, the crossed-drain fault still caught by
+    LVS). ota1_ol now prints each switch's overdrive from a replica of the switch driven at its
+    own node voltages, in both chop states: 842 / 545 / 1157 mV (tt / ss_cold / ff_hot, ota1
+    extracted, `signoff sim signoff/cascaderatio.toml ota1_ol --corner tt,ss_cold,ff_hot -j 2`),
+    10 mV across each switch at ss_cold. The project row ota1_chop_overdrive holds the least at
+    300 mV or more. With the lvt switches ota1_noise found a false operating point at ff_hot,
+    which stopped the model bench there; the deck now starts from a .nodeset on out1, as the
+    other static ota1 benches do (22.51 nV/rtHz at ff_hot, as before; tt and ss_cold unchanged).
+58. **The stretch SNDR at ss_cold is not set by the switches' drive.** After fix 57 the model
+    bench gave 90.87 / 87.25 / 90.58 dB (tt / ss_cold / ff_hot, `signoff sim
+    signoff/cascaderatio.toml model --corner CORNER`, one corner at a time) against 90.57 /
+    88.18 / 90.99 dB before, with e_chop 6.2e-4 / 1.15e-3 / 2.1e-4, so model_sndr_stretch is
+    still missed at ss_cold. fbsw_edge at ss_cold (`signoff sim signoff/cascaderatio.toml
+    fbsw_edge --corner ss_cold`, with --schematic where the line says schematic) gave e_chop:
+
+    | ota1 netlist | e_chop |
+    |---|---|
+    | schematic, pfet_01v8 W = 8, L = 0.15 (before fix 57) | 2.22e-4 |
+    | schematic, lvt W = 8, L = 0.35 (fix 57) | 2.64e-4 |
+    | schematic, lvt W = 16, L = 0.35, nf = 4 | 3.65e-4 |
+    | schematic, lvt W = 4, L = 0.35, nf = 1 | 2.12e-4 |
+    | extracted, before fix 57 | 1.10e-3 |
+    | extracted, fix 57 | 1.15e-3 |
+    | extracted, fix 57, wiring capacitance between the four phase nets and every other net but the rails removed | 9.7e-4 |
+    | extracted, fix 57, every wiring capacitance on gp, gn, VGp and VGn removed | 1.20e-3 |
+    | extracted, fix 57, every wiring capacitance on tp, tn, up, un, ap, an, sp, sn, fp and fn removed | 1.13e-3 |
+    | extracted, fix 57, every wiring capacitance on out1p, out1n, zp and zn removed | 1.28e-3 |
+    | extracted, fix 57, every wiring capacitance on cs and the bias and CMFB nets removed | 1.10e-3 |
+    | extracted, fix 57, every wiring capacitance scaled by 0.55 | 7.0e-4 |
+    | extracted, fix 57, every wiring capacitance on ph1, ph2, ph1b and ph2b removed (66.5 fF) | 3.7e-4 |
+
+    The last eight are scratch netlists, not kept. On the schematic the switches' size moves
+    e_chop by little. In the drawn core the phase nets' own wiring load (to the rails and to each
+    other, 27 fF on ph1 and on ph2) carries about three quarters of it, and their coupling into
+    the signal nets only a sixth: the charge follows how slowly the minimum-size phase buffers
+    (MA4, MB4: W = 1 and 2 um) drive that load at 1.62 V and -40 C, which is the chopper's drive
+    that note 48 names. Not mended in this work: the next step is stronger phase buffers or
+    shorter phase tracks in the drawn core, judged by fbsw_edge's e_chop on the extracted netlist
+    at ss_cold. The stretch row stays printed missed.
