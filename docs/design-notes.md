@@ -289,7 +289,8 @@ was its schematic or its extracted layout.
     lost to each OTA's input error at every step. With the tables the model bench gives SNDR
     91.6 / 88.4 / 91.2 dB and a ripple rise of 32.7 / 24.9 / 33.4 dB (`make datasheet` of
     2026-12-24). The circuit keeps its wells on the outputs, since they hold the short's
-    resistance low at ss_cold for reset_v2, and the comparator reads only v2's sign.
+    resistance low at ss_cold for reset_v2, and the comparator reads only v2's sign. Note 53
+    changed that: the wells are on VDD now and the NMOS halves carry the resistance.
 48. **The SNDR stretch at ss_cold, the chop charge's cause narrowed.** Note 44 traced the 88.9 dB
     to the chop charge that follows the integrating current (fbsw_edge's e_chop - e). Two scratch
     runs of fbsw_edge, not kept, split it. With VDD at 1.8 V in place of 1.62 V at ss_cold
@@ -297,7 +298,8 @@ was its schematic or its extracted layout.
     cell's MN1 at W = 8 um, a copy of the tree) it moved from 5.7e-4 to 6.8e-4 at tt and from
     1.10e-3 to 1.00e-3 at ss_cold. The charge follows the chopper's drive at the low supply,
     not OTA1's transconductance, so the fix lies in the drawn core's chop driver or chopper
-    switches. Not attempted in this work, and the stretch row stays printed missed.
+    switches. Not attempted in this work, and the stretch row stays printed missed. Note 58
+    narrows it further, to the phase nets' wiring load in the drawn core.
 
 ## CI time
 
@@ -560,3 +562,32 @@ ci_time row is gone from signoff/pending.
     that note 48 names. Not mended in this work: the next step is stronger phase buffers or
     shorter phase tracks in the drawn core, judged by fbsw_edge's e_chop on the extracted netlist
     at ss_cold. The stretch row stays printed missed.
+
+## Start-up and the comparator's offset
+
+59. **The start-up row was met by the bench's own schedule** (design review E3). startup.sp
+    released rst_n at 10.0125 µs, so every corner gave 9.9 µs: the settling of vcm1 when rst_int
+    fell, 4 periods after the release. It judged each node against its own final value, so a
+    common-mode loop settled in a wrong state would pass. Fix: the whole-circuit decks set the
+    release time as a parameter (trel, 10.0125 µs as before in the density runs, which print the
+    same figures: mod_g1 at tt gave density 0.33273 and 0.62516 mW, equal to CI's), and
+    startup.sp releases rst_n at 5.5125 µs, 1 µs after the supply reaches 90 %, between two clk20
+    edges. It also prints out1's and out2's final common modes against vcm1 and vcm2
+    (cm1_err_mv, cm2_err_mv, means over 36..40 µs), and its post script reads the bits after 8
+    periods of settling to the end of the run (31 of them) with their plain mean. At tt / ss_cold
+    / ff_hot (`signoff sim signoff/cascaderatio.toml startup --corner tt`, then the other two, at
+    4d3441e): settle_us 5.1 at each, cm1 7.2 / 14.5 / 2.6 mV, cm2 3.4 / 7.3 / 0.3 mV, mean
+    0.35484 (11 of 31) at each against 1/3. Project rows hold the common modes within 25 mV, the
+    mean within 0.05 of 1/3 and the count of bits at 31. The locked row's own figure still
+    follows the release of rst_int, because the common modes step when the integrators let go.
+60. **The comparator's offset was a nominal figure** (design review E9). comp.sp finds the
+    systematic offset from slow ramps in 202 µs of simulation, too long for 20 samples.
+    benches/comp_offset.sp runs the model deck's search alone: 2 idle periods, 14 halving steps
+    from 6 mV and 4 checks at 0.1 mV either side of the result. With a 0.5 ns step ceiling it
+    took 13.6 s at tt and gave 0.66 µV, as model/comp.sp does; with the ceiling at 5 ns between
+    decisions it takes 5.9 s and gives −0.24 µV, inside the search's 1 µV. 20 samples at tt
+    (`signoff sim signoff/cascaderatio.toml comp_offset --corner tt -j 2`) took 1.7 CPU-minutes
+    and gave −7.61 to +3.56 mV, sigma 3.26 mV, all inside the ±10 mV budget, which a project row
+    now holds for every sample. That is three times the ±1 mV of earlier scratch runs. The offset
+    sits at the quantiser, after both integrators, where the loop's gain divides it; the whole
+    circuit was not run with a comparator mismatch draw.
