@@ -235,6 +235,9 @@ model_deadband: build/model/model_run
 # density against input, SNDR against level, the two-tap feedback, the budget, the seeds and the
 # worst mismatch sample of fbsw_edge at tt (docs/model-records.md)
 RECORDS_SIM := build/records/sim/spec/model
+# Name the tree that the records come from, as it stood when make started; the records themselves
+# rewrite files under docs/, so those do not count as changes.
+RUN_COMMIT := $(shell git describe --always 2>/dev/null || echo no commit)$(shell git diff --quiet HEAD -- . ':(exclude)docs' 2>/dev/null || echo -dirty)
 .PHONY: model_records datasheet seq_bench seq_flow
 
 model_records: all
@@ -250,7 +253,7 @@ model_records: all
 datasheet: model_records
 	signoff sim benches/datasheet.toml loop_curve --corner tt,ss_cold,ff_hot --out build/datasheet/sim
 	$(PYTHON) tools/datasheet_plots.py --model $(RECORDS_SIM) --records build/records/model-records.csv \
-	  --loop build/datasheet --out docs --run "make datasheet at $$(git describe --always --dirty 2>/dev/null || echo 'no commit')"
+	  --loop build/datasheet --out docs --run "make datasheet at $(RUN_COMMIT)"
 
 # ---- Sequencer: its bench around the model, and the stock flow --------------------------------
 seq_bench:

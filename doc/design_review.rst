@@ -3,16 +3,16 @@ cascaderatio design review
 
 This table holds every finding of the design reviews: the plan's (R1 to R11), the second reading
 of the plan (S1 to S3), the review of the first cut (C1 to C7), the review of the changed plan
-(D1 to D5) and, of the review of the third landing, E6 and E7; that review's other cases (E1 to
-E5, E8 to E10) are the next work and are not in this table yet. Each line gives the failing case,
+(D1 to D5) and the review of the third landing (E1 to E10). Each line gives the failing case,
 its severity, what the design does about it and the test or run that covers it.
 
-Unless a line says otherwise, figures come from the whole run ``signoff run
-signoff/cascaderatio.toml`` of commit 3d32f10, with ota1 as its extracted layout (capacitance
-only, fingers merged) and every other cell as its schematic; corners are given as tt / ss_cold /
-ff_hot. Runs named ``make crossings`` are recorded in docs/crossings.md. Figures from the
-real-number model come from ``make datasheet`` of 2026-12-23 (the model bench at three corners,
-its parameters from its own block simulations with ota1 extracted) and say so.
+Unless a line says otherwise, figures come from run A, the whole of .ci/run on a clean clone of
+commit 5060cbc on 2026-12-24 (``signoff run`` on both configurations, SIGNOFF PASS on each), with
+ota1 as its extracted layout (capacitance only, fingers merged) and every other cell as its
+schematic. Corners are given as tt / ss_cold / ff_hot. Runs named ``make crossings`` are recorded
+in docs/crossings.md and are older, as their file says. Figures from the real-number model come
+from run A's model bench or from run B, ``make datasheet`` on a built tree of the same commit (the
+model bench at three corners and the long records of docs/model-records.md), and say so.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - fb taken from the previous bit (``fb <= bs``): 1.06 T of excess delay, an unstable loop
      - serious
      - At tick 1 every register takes the same sample of cmp: bs, fb, fb_n, chop
-     - tests/seq_tb.sv in ``make test``; mod_fs at tt: density −0.77762 against −7/9 = −0.77778; seq_bench around
+     - tests/seq_tb.sv in ``make test``; mod_fs at tt: density −0.77713 against −7/9 = −0.77778; seq_bench around
        the model (0 failures in 349201 checks), which catches this very slip planted as
        tests/faults/seq_fb_from_bs.patch
    * - R2
@@ -35,40 +35,40 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - serious
      - The output chopper sits inside the first stage, at the pair's drains; a PMOS chopper sits
        between the top sources and their cascodes
-     - ``make ota1_chop`` (benches/review.toml, ota1 extracted, run of 2026-12-23): charge per
-       toggle −0.402 / −0.214 fC at tt and −0.368 / −0.258 fC at ss_cold (under 6e-5 of a
-       period's full-scale charge); at ff_hot that run stopped on "timestep too small", and with
-       Gear integration in the deck (design notes, note 39) it gives −0.440 / −0.199 fC (the
-       model bench's ota1_chop at each corner gives the same three pairs); mod_g1 and
-       mod_g4 densities: mod_g1 0.33261 / 0.33261 / 0.33297, mod_g4 0.26502 / 0.26454 / 0.26563
+     - ``make ota1_chop`` (benches/review.toml, ota1 extracted, at 5060cbc): charge per toggle
+       −0.42 / −0.15 fC at tt, −0.38 / −0.19 fC at ss_cold and −0.44 / −0.15 fC at ff_hot at v1 = +0.5 / −0.5 V (under 6e-5 of a period's full-scale charge); five mismatch
+       samples at tt the mean of the two toggle directions −0.29 to −0.82 fC at +0.5 V over
+       the four samples that printed (nominal −0.42 fC), each direction alone up to 5.4 fC of
+       alternating sign; sample 4 printed no figure, its operating-point check taking ota1's
+       CMFB offset for a false state (case E5); mod_g1 and mod_g4 densities: mod_g1 0.33285 / 0.33273 /
+       0.33261, mod_g4 0.26490 / 0.26441 / 0.26635
    * - R3
      - The fs/8 ripple on X folds into the band through the feedback
      - medium
      - model_sndr is taken without the ripple and ripple_rise_db from the pair of runs; the
        two-tap feedback is built on the model, meets the ripple row there and keeps SNDR, and is
        not built on transistors in this work (design notes, note 43; signoff/pending)
-     - model bench (model): ripple_rise_db 29.1 / 27.8 / 34.3 dB, the stretch row printed as
-       missed; two-tap on the model 1.6 / 1.3 / 1.8 dB with SNDR 91.2 / 89.5 / 90.8 dB
-       (``make model_records``, docs/model-records.md)
+     - model bench (model, run A): ripple_rise_db 33.37 / 26.49 / 33.15 dB, the stretch row
+       printed as missed; two-tap on the model 1.2 / −1.7 / 0.7 dB with SNDR 90.4 / 87.9 / 90.5 dB (run B, docs/model-records.md)
    * - R4
      - Transmission gates on mid-rail nodes at ss_cold; a reset that may not clear C1
      - serious
      - No precision switch on a mid-rail node; the reset switches across C1 sit at the summing
        nodes' level, where an NMOS alone conducts; the C2 and out2 switches are not precision
        switches
-     - reset (every corner, 20 samples at tt): v1 left 0.11 / 0.61 / 0.41 mV and v2 left 0.36 / 0.21 / 0.51 mV; 20 samples at tt: v1 at most 5.44 mV, v2 at most 1.33 mV (limits 10 and 6 mV); met at all five crossings; ``make crossings``
+     - reset (every corner, 20 samples at tt): v1 left 0.06 / 0.62 / 0.28 mV and v2 left 0.38 / 0.22 / 0.53 mV; 20 samples at tt: v1 at most 5.56 mV, v2 at most 1.35 mV (limits 10 and 6 mV); met at all five crossings (``make crossings``, an older run)
    * - R5
      - Path switches at ss_cold conduct through the NMOS alone
      - serious
      - Every path switch is the same transmission-gate unit at the summing nodes, sized on its NMOS
        half; the crossing switch is two repeated units
-     - offset prints each switch's resistance: range unit 336..351 / 488..544 / 291..299 Ω, crossing switch 171..174 / 254..268 / 147..149 Ω over the 20 samples
+     - offset prints each switch's resistance: range unit 336..351 / 489..543 / 291..299 Ω, crossing switch 171..174 / 253..267 / 147..149 Ω over the 20 samples
    * - R6
      - OTA1's pair and tail squeezed at ss_cold
      - serious
      - Pair in weak inversion with its bulk on its source, low-Vdsat tail; vcm1 = 0.55 VDD
      - ota1_ol's tail headroom (a replica of the tail in the bench): 668 / 292 / 1053 mV; ota2_loop's:
-       320 / 195 / 446 mV
+       320 / 195 / 446 mV (the same in run A)
    * - R7
      - Integrator benches with no DC operating point
      - serious
@@ -80,18 +80,21 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - Typical targets equal to the every-corner limits
      - medium
      - Typical targets with margin: A0 ≥ 74 dB, PM ≥ 62°, CM PM ≥ 52°
-     - ota1_ol, ota1_loop, ota1_cmloop (extracted), ota2_loop, ota2_cmloop: ota1 (extracted) A0 101.8 / 105.3 / 91.6 dB, PM 94.5 / 107.6 / 82.8°, CM PM 79.9 / 80.7 / 77.7°; ota2 PM 71.7 / 71.0 / 73.2°, CM PM 75.6 / 77.4 / 75.3°
+     - ota1_ol, ota1_loop, ota1_cmloop (extracted), ota2_loop, ota2_cmloop: ota1 (extracted) A0 101.8 / 105.1 / 91.6 dB, PM 94.5 / 107.6 / 82.8°, CM PM 79.8 / 80.6 / 77.6°; ota2 PM 71.6 / 70.9 / 73.1°, CM PM 75.5 / 77.2 / 75.2°
    * - R9
      - Loose X = Y budget
      - medium
      - Unit resistor 1.41 × 217 µm; switch terms counted (D2)
-     - offset_mismatch, 20 samples at each corner: −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 (limit ±0.004)
+     - offset_mismatch, 20 samples at each corner: −0.00107..0.00119 / −0.00095..0.00121 / −0.00129..0.00124 (limit ±0.004)
    * - R10
      - CI time of the whole-circuit runs
      - medium
      - Each whole-circuit run under 10 minutes on one thread; long runs first; the extracted core
        with its fingers merged (a per-finger extraction doubled every run)
-     - the run times of this table's whole run: mod_g1 10.7 / 10.7 / 10.8 minutes, mod_g4 10.7 / 10.7 / 10.7, mod_fs 10.8, mod_ovl 13.3, startup 1.7 / 1.8 / 1.7, eight runs side by side on 8 cores (the spec check took 27 minutes in all). Every whole-circuit run is over the 10 minutes by up to a third (docs/design-notes.md, note 38)
+     - ngspice's analysis times in run A, each run on one thread beside the others on 8 cores:
+       mod_g1 4.1 / 4.2 / 3.9 minutes, mod_g4 4.5 / 4.4 / 4.0, mod_fs 4.1, mod_ovl 4.6, startup
+       2.1 / 1.7 / 2.4, agree's transistors 2.9 / 2.9 / 2.8; run A took 17.6 minutes and 101.2
+       CPU-minutes in all (design notes, notes 38 and 49)
    * - R11
      - Incomplete port lists
      - low
@@ -110,10 +113,10 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - medium
      - Measured and modelled; no circuit change. The charge per toggle follows the integrating
        current (design notes, note 40), and the model carries it
-     - fbsw_edge's e_chop: 5.7e-4 / 1.1e-3 / 1.8e-4 with the extracted core. ``make
-       model_deadband`` at tt (model): the density held within 2e-5 of zero from ratio 0 to 1e-4,
-       a dead band about 1e-4 wide, none without the chop charges (docs/model-deadband.md);
-       model_sndr 90.4 / 88.9 / 91.2 dB with it
+     - fbsw_edge's e_chop: 6.2e-4 / 1.15e-3 / 2.1e-4 with the extracted core. ``make
+       model_deadband`` at tt (model, run B's parameters): the density held within 2e-5 of zero from ratio 0 to 1e-4, a dead band at least 1e-4
+       wide, none without the chop charges (docs/model-deadband.md);
+       model_sndr 91.84 / 87.88 / 90.94 dB with it
    * - S3
      - The offset figure divided by the whole feedback step
      - medium
@@ -125,17 +128,15 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - serious
      - fbsw of transmission gates driven from fb and fb_n of one register through two equal
        chains; innet's switches the same unit
-     - fbsw_edge (every corner, at most 1e-4): e_abs 1.6e-7 / 1.9e-7 / 2.9e-7. With ten mismatch samples at tt
-       (``signoff sim`` with a samples row of its own, outside CI) the figure spread to
-       6.5e-6 .. 2.0e-4 in the six samples that found their operating point; the row holds the
-       nominal circuit
+     - fbsw_edge (every corner, at most 1e-4): e_abs 1.6e-7 / 9.3e-9 / 5.4e-7; under mismatch,
+       fbsw_edge_mismatch (E1)
    * - C2
      - Undrawable sizes: the drawn core could not match its schematic in LVS
      - serious
      - Every res_high_po at a drawable width, every MIM at most 30 × 30 µm (repeated units);
        tools/netcheck.py fails ``make`` on any other size
      - ``make`` (netcheck and its tests); LVS of the drawn core in ``signoff run
-       signoff/ota1.toml``: 78 devices and 9 ports match and no DRC violation (the kit's KLayout deck and Magic's full rules) in ``signoff run signoff/ota1.toml`` of the same commit, SIGNOFF PASS
+       signoff/ota1.toml``: 85 devices match and no DRC violation (the kit's KLayout deck and Magic's full rules) in ``signoff run signoff/ota1.toml`` of the same commit, SIGNOFF PASS
    * - C3
      - Cells written in a home-made netlist format and turned into schematics by a program
      - serious (field rule)
@@ -146,20 +147,20 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - OTA2's DC gain near 44 dB: a leak pole near 300 Hz
      - medium
      - No circuit change; the model takes OTA2's gain per corner, and its gain against swing
-       (ota2_swing: v2 clamps at 0.75 to 0.97 V, design notes, note 47)
+       (ota2_swing, design notes, notes 47 and 53)
      - ota2_loop's dc_gain_db: 44.3 / 45.4 / 42.7 dB; the model bench takes it and the swing
-       table at each corner (model_sndr 91.6 / 88.4 / 91.2 dB, model); agree: the model within
-       0.001 of the transistors' density at every corner
+       table at each corner (model_sndr 91.84 / 87.88 / 90.94 dB, model); agree: the model
+       within 0.002 of the transistors' density at every corner (0.00048 / 0.00048 / 0.00192)
    * - C5
      - No run shows recovery from overload
      - medium
      - Shown: gain four at 4/3 of full scale for 48 periods, then back in range with no reset
-     - overload_recovery (mod_ovl, tt): density 0.26563 (4/15 ± 0.01) over the 256 periods from the 81st strobe, no wrong decision
+     - overload_recovery (mod_ovl, tt): density 0.26538 (4/15 ± 0.01) over the 256 periods from the 81st strobe, no wrong decision
    * - C6
      - Every run starts with C1 and C2 uncharged, so the reset is unshown
      - medium
      - A bench that charges both integrators, then resets
-     - reset_v1, reset_v2 and their 20-sample rows: v1 left 0.11 / 0.61 / 0.41 mV and v2 left 0.36 / 0.21 / 0.51 mV; 20 samples at tt: v1 at most 5.44 mV, v2 at most 1.33 mV (limits 10 and 6 mV); met at all five crossings
+     - reset_v1, reset_v2 and their 20-sample rows: v1 left 0.06 / 0.62 / 0.28 mV and v2 left 0.38 / 0.22 / 0.53 mV; 20 samples at tt: v1 at most 5.56 mV, v2 at most 1.35 mV (limits 10 and 6 mV); met at all five crossings (``make crossings``, an older run)
    * - C7
      - Files opened with summaries; prose comments
      - style
@@ -175,14 +176,14 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - The X = Y budget left out the crossing switches and slipped in its arithmetic
      - medium
      - Unit at 1.41 × 217 µm, switch term counted
-     - offset_mismatch, 20 samples at each corner: −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 (limit ±0.004)
+     - offset_mismatch, 20 samples at each corner: −0.00107..0.00119 / −0.00095..0.00121 / −0.00129..0.00124 (limit ±0.004)
    * - D3
      - A reset with both sides shorted leaves v1 near 0.5 V with the sensor's current flowing
      - medium
      - A switch across each C1 with vcm1 lowered to 5/14 VDD for the reset periods, a switch
        across each C2 and an out2 short; first cut's cells left 257 / 467 / 125 mV on v1
        (docs/design-notes.md, note 24)
-     - reset at every corner and 20 samples at tt: v1 left 0.11 / 0.61 / 0.41 mV and v2 left 0.36 / 0.21 / 0.51 mV; 20 samples at tt: v1 at most 5.44 mV, v2 at most 1.33 mV (limits 10 and 6 mV); met at all five crossings
+     - reset at every corner and 20 samples at tt: v1 left 0.06 / 0.62 / 0.28 mV and v2 left 0.38 / 0.22 / 0.53 mV; 20 samples at tt: v1 at most 5.56 mV, v2 at most 1.35 mV (limits 10 and 6 mV); met at all five crossings (``make crossings``, an older run)
    * - D4
      - fbsw_edge as first written could not resolve 1e-4
      - medium
@@ -193,6 +194,59 @@ its parameters from its own block simulations with ota1 extracted) and say so.
      - none (already fixed)
      - Fixed in the first cut (S3)
      - offset_scale: err_ratio 0.009999 at tt (limit 0.009 .. 0.011)
+   * - E1
+     - fbsw_edge was a nominal figure where mismatch rules: ten seeds at tt gave 6.5e-6 to 2.0e-4
+       in the six that found an operating point, and four found none
+     - serious
+     - The benches check the voltage across each of ota1's devices in place of out1's common mode
+       against vcm1, which took ota1's CMFB offset for a false state, so every sample finds its
+       operating point. fbsw_edge_sample (one window a pattern) runs each sample with chop held at
+       0 and at 1. The spread follows ota1's input offset, which recharges the switch nodes at
+       each fb edge and reverses with chop; the mean of the two chop states is the switches' own
+       charge. The gates are unchanged, because larger switches add capacitance on those nodes
+       (design notes, notes 54 to 56)
+     - fbsw_edge_mismatch, 20 samples at tt: the mean of both chop states −3.6e-5 .. 2.3e-5
+       (limit ±1e-4); with chop at 0 alone −2.05e-4 .. 1.38e-4, 10 samples beyond 1e-4, printed
+       beside it. On the model with the worst sample's e at chop 0 in place of each corner's e:
+       89.5 / 85.9 / 90.1 dB against 91.8 / 87.9 / 90.9 dB (run B, docs/model-records.md)
+   * - E2
+     - rcint2's output-short PMOS devices had their wells on out2p and out2n, so OTA2 could not
+       be held past 0.87 / 0.97 / 0.75 V while the loop takes v2 to 1.04 V at ff_hot
+     - serious
+     - Wells on VDD; the NMOS halves widened (MRON 24 µm, MRAN and MRBN 8 µm), so each switch
+       is no more resistive than before (design notes, note 53)
+     - ota2_swing_gain, every corner: 39.1 / 37.7 / 38.7 dB at 1.0 V (limit 30 dB); levels held
+       to 1.4 / 1.2 / 1.4 V; reset_v2 0.38 / 0.22 / 0.53 mV
+   * - E3
+     - The startup row was met by the bench's own schedule and judged each node against its own
+       final value
+     - serious
+     - rst_n released 1 µs after the supply reaches 90 %, between two clk20 edges; the final
+       common modes judged against vcm1 and vcm2; the bits after 8 periods of settling read by
+       the post script (design notes, note 59)
+     - startup_cm1 7.2 / 14.4 / 2.6 mV and startup_cm2 3.4 / 7.3 / 0.3 mV (limit 25 mV);
+       startup_converting 0.35484 at each corner over 31 bits (1/3 ± 0.05); startup 5.1 µs at
+       each corner
+   * - E4
+     - OTA1's PMOS output chopper had 0.14 to 0.16 V of overdrive at ss_cold
+     - serious
+     - MCP1 to MCP4 as pfet_01v8_lvt, W = 8, L = 0.35, redrawn in the mirrored core; ota1_ol
+       prints each switch's overdrive from a replica at its own node voltages. The stretch SNDR
+       at ss_cold did not follow: the chop charge is set by the phase nets' wiring load in the
+       drawn core (design notes, notes 57 and 58)
+     - ota1_chop_overdrive 842 / 545 / 1157 mV (limit 300 mV); ``signoff run
+       signoff/ota1.toml`` SIGNOFF PASS; model_sndr_stretch still missed at ss_cold, 87.88 dB
+       (run A; signoff/pending)
+   * - E5
+     - ota1_chop was nominal, while the pair's offset recharges the gate capacitance at each
+       toggle
+     - minor
+     - Five mismatch samples of ota1_chop at tt, recorded
+     - ``signoff sim benches/review.toml ota1_chop --corner tt --samples 5`` at 5060cbc:
+       the mean of the two toggle directions −0.29 to −0.82 fC at +0.5 V over
+       the four samples that printed (nominal −0.42 fC), each direction alone up to 5.4 fC of
+       alternating sign; sample 4 printed no figure, its operating-point check taking ota1's
+       CMFB offset for a false state (docs/ota1-chop-mismatch.md)
    * - E6
      - CI took 58.5 minutes on a clean clone and about 360 CPU-minutes. In a whole-circuit run 58
        of 67 time points a clock period followed the analog clk20's edges, the input bridge
@@ -225,3 +279,27 @@ its parameters from its own block simulations with ota1 extracted) and say so.
        PDK_ROOT on a missing folder and on a wrong kit name, a fresh clone with parts missing);
        tests/test_spectrum.py (test_all_ones_has_no_tone, test_alternating_bits_have_no_tone,
        test_rise_of_unequal_lengths)
+   * - E8
+     - Figures disagreed between documents; the datasheet lacked input current, power at each
+       corner, digital timing, latency and area; its plots named no commit; the density error sat
+       on a ±0.01 axis
+     - minor
+     - README, datasheet, this table and pending take run A, and the long records, plots and
+       dead-band sweep run B; the datasheet gives each pin's input current at both gains, power
+       at each corner, the digital interface, the latency, the area and the noise referred to
+       X − Y; every plot names its run; the density error is drawn on ±1e-3 and the loop gain
+       marks crossover and phase margin
+     - read at the next review
+   * - E9
+     - The comparator's offset under mismatch was not sampled
+     - minor
+     - benches/comp_offset.sp, the model deck's threshold search alone, with a 5 ns step ceiling
+       between decisions: 6 s a sample (design notes, note 60)
+     - comp_offset_mismatch, 20 samples at tt: −7.61 .. 3.56 mV (limit ±10 mV)
+   * - E10
+     - signoff's report labels every row of the models configuration "met on the schematic",
+       also those whose decks hold the extracted ota1
+     - minor
+     - The README and the datasheet say which netlist each figure's deck held, and why the
+       report's label differs
+     - read at the next review

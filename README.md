@@ -42,62 +42,69 @@ and signs are in docs/interfaces.md.
 ## Results
 
 Every figure in this first table comes from transistors; the model's rows follow it. The extracted
-column is the whole run of .ci/run on a clean clone of commit 97791e5 on 2026-12-24 (`make test`:
-the unit tests, then `signoff run` on both configurations, SIGNOFF PASS on each), in which ota1 is
-its extracted layout (capacitance only, fingers merged) and every other cell its schematic; the
-ota1 rows' figures there equal those of `signoff run signoff/ota1.toml` in the same run, which ended
-SIGNOFF PASS (zero DRC errors, LVS match). signoff's own report labels every row of the
-cascaderatio configuration "met on the schematic", because that configuration is of kind models;
-the decks of these rows hold the project's extracted ota1 all the same (each run folder's
-cells.spice says "ota1, extracted by the project"), so this column says "extracted ota1".
-The schematic column, every cell as its schematic, is `signoff sim signoff/cascaderatio.toml
-BENCHES --schematic` of commit 3d32f10, whose density decks still drove the logic with the analog
-clk20; it was not rerun on today's decks, except mod_g1 at tt (`signoff sim
-signoff/cascaderatio.toml mod_g1 --corner tt --schematic` on 97791e5), whose figures stand after
-the arrow. Each cell gives tt / ss_cold / ff_hot; a single figure is a row set at typical alone.
-Nothing here comes from a model.
+column is the whole run of .ci/run on a clean clone of commit 5060cbc on 2026-12-24 (run A: `make
+test`, the unit tests, then `signoff run` on both configurations, SIGNOFF PASS on each), in which
+ota1 is its extracted layout (capacitance only, fingers merged) and every other cell its
+schematic. The ota1 rows' figures there equal those of `signoff run signoff/ota1.toml` in the same
+run, which ended SIGNOFF PASS (zero DRC errors, LVS match). signoff's own report labels every row
+of the cascaderatio configuration "met on the schematic", because that configuration is of kind
+models. The decks of these rows hold the project's extracted ota1 all the same (each run folder's
+cells.spice says "ota1, extracted by the project"), so this column says "extracted ota1". The
+schematic column, every cell as its schematic, is `signoff sim signoff/cascaderatio.toml BENCHES
+--schematic` on a built tree of the same commit (run C), for the benches that hold ota1. Each cell
+gives tt / ss_cold / ff_hot; a single figure is a row set at typical alone. Nothing here comes
+from a model.
 
-| row (limit) | bench | extracted ota1 | schematic |
+| row (limit) | bench | extracted ota1 (run A) | schematic (run C) |
 |---|---|---|---|
-| ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33273 / 0.33333 / 0.33285 | 0.33309 / 0.33333 / 0.33273; tt on today's deck → 0.33236 |
-| ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26563 / 0.26441 / 0.26514 | 0.26514 / 0.26429 / 0.26599 |
-| ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77713 | −0.77762 |
-| power: supply power (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW; on today's deck → 0.625 mW |
-| startup: settling after a supply ramp (≤ 20 µs) | startup | 9.9 / 9.9 / 9.9 µs | 9.9 / 9.9 / 9.9 µs |
-| ota1_dc_gain (≥ 66 dB) | ota1_ol | 101.8 / 105.3 / 91.6 dB | 101.7 / 105.2 / 91.5 dB |
+| ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33285 / 0.33273 / 0.33261 | 0.33321 / 0.33333 / 0.33321 |
+| ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26490 / 0.26441 / 0.26635 | 0.26526 / 0.26441 / 0.26575 |
+| ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77713 | −0.77713 |
+| power: supply power (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW |
+| startup: settling after a supply ramp (≤ 20 µs) | startup | 5.1 / 5.1 / 5.1 µs | 5.1 / 5.1 / 5.1 µs |
+| startup_cm1 / startup_cm2: output common modes against vcm1 and vcm2 at the end (≤ 25 mV) | startup | 7.2 / 14.4 / 2.6 mV, 3.4 / 7.3 / 0.3 mV | 7.1 / 14.4 / 2.6 mV, 3.4 / 7.3 / 0.3 mV |
+| startup_converting: mean of the bits after 8 periods (1/3 ± 0.05), over startup_periods bits (≥ 31) | startup | 0.35484 / 0.35484 / 0.35484, 31 bits | 0.35484 / 0.35484 / 0.35484, 31 bits |
+| ota1_dc_gain (≥ 66 dB) | ota1_ol | 101.8 / 105.1 / 91.6 dB | 101.7 / 105.1 / 91.5 dB |
+| ota1_chop_overdrive: least overdrive of the PMOS output chopper (≥ 300 mV) | ota1_ol | 842 / 545 / 1157 mV | 842 / 545 / 1158 mV |
 | ota1_phase_margin (≥ 55°) | ota1_loop | 94.5 / 107.6 / 82.8° | 96.5 / 110.1 / 84.5° |
-| ota1_cm_phase_margin (≥ 45°) | ota1_cmloop | 79.9 / 80.7 / 77.7° | 83.0 / 83.5 / 80.8° |
+| ota1_cm_phase_margin (≥ 45°) | ota1_cmloop | 79.8 / 80.6 / 77.6° | 82.9 / 83.4 / 80.7° |
 | ota1_noise at 100 kHz, chopper static, an estimate (≤ 30 nV/√Hz) | ota1_noise | 20.0 nV/√Hz | 20.0 nV/√Hz |
-| offset_mismatch: ratio error at X = Y, 20 samples (±0.004) | offset | −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 | — |
-| ota2_phase_margin (≥ 55°) | ota2_loop | 71.7 / 71.0 / 73.2° | — |
-| ota2_cm_phase_margin (≥ 45°) | ota2_cmloop | 75.6 / 77.4 / 75.3° | — |
-| fbsw_edge: charge per pair of fb edges, of I_fs·T (≤ 1e-4) | fbsw_edge | 1.6e-7 / 1.9e-7 / 2.9e-7 | — |
+| offset_mismatch: ratio error at X = Y, 20 samples (±0.004) | offset | −0.00107..0.00119 / −0.00095..0.00121 / −0.00129..0.00124 | — |
+| ota2_phase_margin (≥ 55°) | ota2_loop | 71.6 / 70.9 / 73.1° | — |
+| ota2_cm_phase_margin (≥ 45°) | ota2_cmloop | 75.5 / 77.2 / 75.2° | — |
+| ota2_swing_gain: OTA2's DC gain at 1.0 V differential output (≥ 30 dB) | ota2_swing | 39.1 / 37.7 / 38.7 dB | — |
+| fbsw_edge: charge per pair of fb edges, of I_fs·T (≤ 1e-4) | fbsw_edge | 1.6e-7 / 9.3e-9 / 5.4e-7 | — |
+| fbsw_edge_mismatch: the same, mean of both chop states, 20 samples at tt (±1e-4) | fbsw_edge_sample | −3.6e-5 .. 2.3e-5 | — |
 | fbsw_edge_skew: the bench on fb_n 50 ps late (0.7 .. 1.3) | fbsw_edge_skew | 1.099 | — |
-| reset_v1 / reset_v2: left after a charged reset (≤ 10 / 6 mV) | reset | 0.10 / 0.64 / 0.38 mV, 0.36 / 0.21 / 0.51 mV | — |
-| the same, 20 samples at tt | reset | at most 5.43 mV, at most 1.33 mV | — |
-| overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26502 | 0.26563 |
+| reset_v1 / reset_v2: left after a charged reset (≤ 10 / 6 mV) | reset | 0.06 / 0.62 / 0.28 mV, 0.38 / 0.22 / 0.53 mV | — |
+| the same, 20 samples at tt | reset | at most 5.56 mV, at most 1.35 mV | — |
+| overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26538 | 0.26502 |
 | offset_scale: the offset bench's scale (0.009 .. 0.011) | offset_scale | 0.009999 | — |
+| comp_offset_mismatch: comparator threshold, 20 samples at tt (±10 mV) | comp_offset | −7.61 .. 3.56 mV | — |
 
-The model's rows come from the same whole run: the model bench simulates the blocks at the corner
+fbsw_edge_sample also prints e with chop held at 0 alone: −2.05e-4 to 1.38e-4 over the same 20
+samples, 10 of them beyond 1e-4. That part follows ota1's input offset, which chop reverses at the
+summing nodes (design notes, note 55). A dash: the bench holds ota1 and its row is not an ota1 or
+whole-circuit row, so it was not run on the schematic. The power row is set at typical; mod_g1
+gave 0.542 and 0.711 mW at ss_cold and ff_hot in run A. The project's own rows of the comparator
+beside these, from run A: decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), systematic offset
+under 1 µV (limit ±10 mV) and current 29 / 28 / 31 µA (limit 60 µA). No whole-circuit run made a
+comparator decision against the sign of its input.
+
+The model's rows come from the same run A: the model bench simulates the blocks at the corner
 (ota1 extracted) and runs the model on their figures; the agreement bench runs mod_g1's circuit
 beside the model and compares 128 periods after 32; the sequencer's bench and its stock flow run
-once. docs/datasheet.md gives the long records and plots, which come from an earlier run.
+once. docs/datasheet.md gives the long records and plots, from `make datasheet` on a built tree of
+the same commit (run B).
 
 | row (limit) | bench | figure | source |
 |---|---|---|---|
-| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 90.57 / 88.18 / 90.99 dB | model |
-| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 88.18 dB | model |
-| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 32.35 / 26.44 / 32.75 dB | model |
-| model_agreement: model minus transistors (±0.005) | agree | 0.00048 / 0.00096 / 0.00192 | model and extracted |
+| model_sndr: −6 dBFS, gain one, 1 kHz band (≥ 84 dB) | model | 91.84 / 87.88 / 90.94 dB | model |
+| model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 87.88 dB | model |
+| model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 33.37 / 26.49 / 33.15 dB | model |
+| model_agreement: model minus transistors (±0.005) | agree | 0.00048 / 0.00048 / 0.00192 | model and extracted |
 | seq_failures / seq_checks / seq_reset_unknowns | seq_bench | 0 / 349201 / 0 | model and RTL, Icarus |
 | seq_route_violations / seq_slack_slow / seq_slack_fast | seq_flow | 0 / 0.42 ns / 0.12 ns | routed sky130hd |
-
-The power row is set at typical; the schematic runs of 3d32f10 gave 0.542 and 0.711 mW at ss_cold and ff_hot.
-A dash: the bench holds ota1 and its row is not an ota1 or whole-circuit row, so it was not run on
-the schematic. The project's own rows beside these, from the same whole run: the comparator's
-decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), systematic offset under 1 µV (limit ±10 mV;
-mismatch not sampled) and current 29 / 28 / 31 µA (limit 60 µA), and no comparator decision against
-the sign of its input in any whole-circuit run.
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or
 not built yet stands in signoff/pending with its reason. Design failures met on the way are in
@@ -143,19 +150,15 @@ Measured on this machine (8 cores, AMD EPYC) on 2026-12-24; each row names its c
 | run | wall time | CPU time |
 |---|---|---|
 | `make demo` on a built tree of 97791e5, machine otherwise idle | 223 s | 3.7 CPU-minutes |
-| .ci/run on a clean clone of 97791e5 (installs, build, `make test`) | 14.4 minutes (868 s) | 79.0 CPU-minutes |
-| `make test` inside that run | 857 s | (within the 79.0) |
-| .ci/run on a clean clone of fa1b746 (benches share their circuit includes; every figure equal to 97791e5's) | 17.0 minutes (1025 s) | 93.4 CPU-minutes |
-| `make test` inside that run | 1008 s | (within the 93.4) |
+| .ci/run on a clean clone of 5060cbc (installs, build, `make test`), run A | 17.6 minutes (1058 s) | 101.2 CPU-minutes |
+| `make test` inside that run | 1047 s | (within the 101.2) |
 
 The CPU-minutes are those that .ci/run prints on its `CI time:` line (user and system time of every
-process that it started). The whole-circuit transients are most of them: the ngspice logs of the
-first run give 42.8 minutes (their elapsed times, each run on one thread) to mod_g1, mod_g4,
-mod_fs, mod_ovl, startup, the agreement bench's transistors and reset together (the block decks of
-the model and agreement benches print no times). The second run is slower with the same decks
-(mod_g1 at tt took 254 s against 200 s of ngspice's time), so this machine's speed varies by about
-a fifth from run to run. On a 2-core machine the same work needs at least 79.0 / 2 to 93.4 / 2, 40
-to 47 minutes; that was not run.
+process that it started). The whole-circuit transients are most of them: in run A each took 1.7 to
+4.6 minutes of ngspice's analysis time on one thread (mod_g1, mod_g4, mod_fs, mod_ovl, startup and
+the agreement bench's transistors; doc/design_review.rst, R10). Earlier runs of the same decks
+showed this machine's speed varying by about a fifth from run to run. On a 2-core machine the same
+work needs at least 101.2 / 2, about 51 minutes; that was not run.
 
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't
@@ -194,11 +197,15 @@ default) and signoff's benches both use it:
 Runs outside CI, each recorded in docs/ with its failures:
 
     make datasheet        # the model bench at three corners, the long records, OTA1's loop curves, the plots
-    make model_records    # on the model: density against input, SNDR against level, two taps, budget, seeds (docs/model-records.md)
+    make model_records    # on the model: density against input, SNDR against level, gain four, two taps, budget, the worst fbsw_edge sample, seeds (docs/model-records.md)
     make model_deadband PARAMS=FILE   # the model swept through X = Y (docs/model-deadband.md)
     make crossings        # each block's shortest bench at the crossings (docs/crossings.md)
     make ota1_chop        # OTA1's chop charge at three corners (design review R2)
     make ota_swing        # each OTA's DC gain against output swing at three corners (the model's gain tables)
+
+Two single runs outside CI are recorded with their commands: mod_fs at ss_cold and ff_hot
+(docs/fullscale-corners.md) and ota1_chop with five mismatch samples at tt
+(docs/ota1-chop-mismatch.md, design review E5).
 
 `make seq_bench` and `make seq_flow` run the sequencer's bench and its stock-flow script alone.
 CI (.ci/run) installs what it uses and runs `make test`. Then it prints its wall time and the
@@ -221,5 +228,5 @@ signoff/pending.
 - tests/: the sequencer's test, the tools' tests and their cases, the planted faults
   (tests/faults/, each a patch whose first lines say it is a deliberate test bug)
 - signoff/: the two sign-off configurations, the locked limits (equal copies), the pending list
-- docs/: the datasheet and its plots, interfaces, design notes, crossings, the model's records; doc/design_review.rst: the review
-  table
+- docs/: the datasheet and its plots, interfaces, design notes, crossings, the model's records, the
+  single runs' records; doc/design_review.rst: the review table

@@ -34,17 +34,19 @@ internal nets between the sequencer and the analog blocks; docs/interfaces.md li
 | X, Y | 50 mV | | 400 mV |
 | source resistance per pin | | 1 kΩ | |
 | clk20 | | 20 MHz | |
+| clk20 duty cycle | | 50 % | |
 | ibias | | 10 µA | |
 
 ## Using the IP
 
-Hold rst_n low for at least two clk20 cycles after the supply has settled, then release it away
-from a rising edge of clk20 (the benches release it mid-way between two edges): a release on an
-edge lets the sequencer start one clock early or late. The sequencer synchronises the release in
-two flip-flops, so period 0 starts at the third rising edge after it. It then holds the
-integrators in reset for 4 more periods (3.2 µs) and starts converting. The first bits after that
-are valid, but a decimator should discard its first output word, as
-the integrators start from zero. Read bs at each rising edge of bs_strobe.
+Bring the supply up with rst_n low and hold it low for at least 1 µs after VDD has passed 90 % of
+its final value, then release it away from a rising edge of clk20. The benches release it mid-way
+between two edges, because a release on an edge lets the sequencer start one clock early or late.
+The sequencer synchronises the release in two flip-flops, so period 0 starts at the third rising
+edge after it. It holds both integrators in reset for periods 0 to 3 and lets them go at tick 1
+of period 4, 3.25 µs after period 0 starts. The first bs_strobe follows 50 ns later. The first
+bit is decided while the integrators are still in reset, and the integrators start from zero, so
+a decimator should discard its first output word. Read bs at each rising edge of bs_strobe.
 
 Choose gain one when |X − Y| can reach more than a quarter of X + Y. Gain four multiplies
 X − Y by four against the same reference and is for small differences: the loop's input must stay
@@ -55,6 +57,29 @@ The bitstream's mean is the ratio. A sinc2 filter over 256 periods gives the den
 table's 0.01 bar, and a longer decimator reaches the model's SNDR. Near X = Y the model shows a
 narrow dead band, described below.
 
+## Digital interface
+
+The sequencer divides clk20 by 16 into the 800 ns conversion period. Each period has 16 ticks of
+50 ns, and tick 0 starts at a rising edge of clk20. Every output of the sequencer leaves a rising
+edge of clk20, and no logic uses the falling edge.
+
+| event | tick | time after tick 0 |
+|---|---|---|
+| clk_cmp rises, the comparator decides on v2 | 0 | 0 |
+| bs, fb, fb_n and chop take the decision | 1 | 50 ns |
+| bs_strobe rises | 2 | 100 ns |
+| bs_strobe falls | 10 | 500 ns |
+| bs changes for the next period | 1 of the next period | 850 ns |
+
+bs is therefore stable 50 ns before the strobe's rising edge and 350 ns after its falling edge.
+The bit on bs is the comparator's decision at tick 0 of the same period, and the feedback takes it
+at the same tick, so the loop's own delay is 50 ns of the period. The input reaches v2 through the
+two continuous-time integrators, and their group delay in band was not measured separately.
+
+The clock was simulated at 20 MHz with a 50 % duty cycle only, in every transistor bench and in
+the stock flow's timing. The integrators' scale (R·C against the 800 ns period) is set for that
+frequency.
+
 ## Electrical characteristics
 
 Each cell gives tt / ss_cold / ff_hot (tt: typical, 1.8 V, 27 °C; ss_cold: slow, 1.62 V,
@@ -62,90 +87,124 @@ Each cell gives tt / ss_cold / ff_hot (tt: typical, 1.8 V, 27 °C; ss_cold: slow
 column says whether a figure comes from the model, the schematic or the extracted layout of ota1
 (every other cell is its schematic), and which run gave it:
 
-- run A: the whole run of .ci/run on a clean clone of commit 97791e5 on 2026-12-24 (`make test`,
+- run A: the whole run of .ci/run on a clean clone of commit 5060cbc on 2026-12-24 (`make test`,
   which ends with `signoff run` on both configurations: transistors with ota1 extracted, the model
   bench and the agreement bench at three corners, the sequencer's bench and its stock flow).
   signoff's report labels these rows "met on the schematic", because the configuration is of kind
-  models; the decks held the project's extracted ota1 all the same;
-- run B: `make datasheet` on 2026-12-24, with the block characterisation of the model bench as it
-  stood before commit d38be8f gave the model bench its own short decks (the model bench at three
-  corners, its parameters from its own block simulations with ota1 extracted, each OTA's gain
-  against swing among them; the long records; OTA1's loop curves). It gave SNDR 91.6 / 88.4 /
-  91.2 dB and a ripple rise of 32.7 / 24.9 / 33.4 dB, against run A's 90.57 / 88.18 / 90.99 dB and
-  32.35 / 26.44 / 32.75 dB; it was not rerun on today's characterisation, so its long records and
-  plots are of the earlier parameters.
+  models. The decks held the project's extracted ota1 all the same.
+- run B: `make datasheet` on a built tree of the same commit (the model bench at three corners,
+  its parameters from its own block simulations with ota1 extracted, each OTA's gain against swing
+  among them; fbsw_edge_sample's 20 mismatch samples; the long records of docs/model-records.md;
+  OTA1's loop curves). Its model bench gave the same parameters and SNDR as run A's.
 
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
-| density, gain one | X = 300, Y = 150 mV | 1/3 ± 0.01 | 0.33273 / 0.33333 / 0.33285 | extracted, run A |
-| density, gain four | X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26563 / 0.26441 / 0.26514 | extracted, run A |
+| density, gain one | X = 300, Y = 150 mV | 1/3 ± 0.01 | 0.33285 / 0.33273 / 0.33261 | extracted, run A |
+| density, gain four | X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26490 / 0.26441 / 0.26635 | extracted, run A |
 | density at full scale | X = 50, Y = 400 mV | −7/9 ± 0.01 | −0.77713 | extracted, run A |
-| density after overload | gain four at 4/3 of full scale, then X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26502 | extracted, run A |
-| supply power | VDD = 1.8 V | ≤ 2 mW | 0.625 mW | extracted, run A |
-| start-up | supply ramp, no initial conditions | ≤ 20 µs | 9.9 / 9.9 / 9.9 µs | extracted, run A |
-| ratio error at X = Y | 20 mismatch samples a corner | ±0.004 | −0.00102..0.00086 / −0.00104..0.00091 / −0.00115..0.00082 | extracted, run A |
-| OTA1 DC gain | | ≥ 66 dB | 101.8 / 105.3 / 91.6 dB | extracted, run A |
+| density after overload | gain four at 4/3 of full scale, then X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26538 | extracted, run A |
+| supply power | X = 300, Y = 150 mV, gain one | ≤ 2 mW at 1.8 V | 0.625 / 0.542 / 0.711 mW | extracted, run A |
+| input current, Xp and Xn | X = 300, Y = 150 mV, gain one | | ±5.68 / ±5.18 / ±6.28 µA | extracted, run A |
+| input current, Yp and Yn | X = 300, Y = 150 mV, gain one | | ±2.82 / ±2.57 / ±3.11 µA | extracted, run A |
+| input current, Xp and Xn | X = 240, Y = 210 mV, gain four | | ±10.77 / ±9.87 / ±11.85 µA | extracted, run A |
+| input current, Yp and Yn | X = 240, Y = 210 mV, gain four | | ±9.41 / ±8.63 / ±10.36 µA | extracted, run A |
+| start-up | supply ramp, rst_n 1 µs after 90 % | ≤ 20 µs | 5.1 / 5.1 / 5.1 µs | extracted, run A |
+| output common modes after start-up | out1 against vcm1, out2 against vcm2 | ≤ 25 mV | 7.2 / 14.4 / 2.6 mV, 3.4 / 7.3 / 0.3 mV | extracted, run A |
+| converting after start-up | mean of the 31 bits after 8 periods | 1/3 ± 0.05 | 0.35484 / 0.35484 / 0.35484 | extracted, run A |
+| ratio error at X = Y | 20 mismatch samples a corner | ±0.004 | −0.00107..0.00119 / −0.00095..0.00121 / −0.00129..0.00124 | extracted, run A |
+| OTA1 DC gain | | ≥ 66 dB | 101.8 / 105.1 / 91.6 dB | extracted, run A |
 | OTA1 phase margin | in its integrator | ≥ 55° | 94.5 / 107.6 / 82.8° | extracted, run A |
 | OTA1 input noise | 100 kHz, chopper static (an estimate from .noise) | ≤ 30 nV/√Hz | 20.0 nV/√Hz | extracted, run A |
-| SNDR | −6 dBFS sine, gain one, 1 kHz band, 2^17 periods | ≥ 84 dB | 90.57 / 88.18 / 90.99 dB | model, run A |
-| SNDR, stretch | the same | ≥ 90 dB | 90.57 / 88.18 / 90.99 dB (missed at ss_cold) | model, run A |
-| ripple rise, stretch | 10 mV at 156.25 kHz on X, against no ripple | ≤ 3 dB | 32.35 / 26.44 / 32.75 dB (missed) | model, run A |
-| model against transistors | X = 300, Y = 150 mV, gain one, 128 periods after 32 | ±0.005 | 0.00048 / 0.00096 / 0.00192 | model and extracted, run A |
+| comparator threshold | 20 mismatch samples at tt | ±10 mV | −7.61..3.56 mV | schematic, run A |
+| SNDR | −6 dBFS sine, gain one, 1 kHz band, 2^17 periods | ≥ 84 dB | 91.84 / 87.88 / 90.94 dB | model, run A |
+| SNDR, stretch | the same | ≥ 90 dB | 91.84 / 87.88 / 90.94 dB (missed at ss_cold) | model, run A |
+| ripple rise, stretch | 10 mV at 156.25 kHz on X, against no ripple | ≤ 3 dB | 33.37 / 26.49 / 33.15 dB (missed) | model, run A |
+| noise referred to X − Y | −6 dBFS sine, gain one, X + Y = 450 mV, 1 kHz band | | 4.1 / 6.4 / 4.5 µV rms | model, run B |
+| noise referred to X − Y | −6 dBFS of gain four's full scale, gain four | | 2.3 / 2.3 / 2.4 µV rms | model, run B |
+| model against transistors | X = 300, Y = 150 mV, gain one, 128 periods after 32 | ±0.005 | 0.00048 / 0.00048 / 0.00192 | model and extracted, run A |
 | sequencer bench | around the model, in Icarus | 0 failures, ≥ 1000 checks | 0 failures in 349201 checks | run A |
 | sequencer reset | outputs unknown after reset, Icarus | 0 | 0 | run A |
 | sequencer, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.42 ns (slow), 0.12 ns (fast) | run A |
 
+Each input current is the pin's mean current into the IP over mod_g1's or mod_g4's measured
+window (256 periods), with the feedback's switched load. The two pins of a channel carry equal and
+opposite currents within 0.05 %, so the table gives the positive pin's sign first (current into
+Xp and Yp). The current follows X and Y over the input and feedback resistors, whose value moves
+with the corner. The noise is the in-band noise and distortion of the model's −6 dBFS sine, its
+rms X − Y over its SNDR. At smaller levels the chop charges leave a floor that does not fall with
+the signal, so the noise referred to X − Y grows there (see below).
+
 The comparator's own rows, the stability of each amplifier's common-mode loop, the reset and the
 feedback-edge rows are in the README's results table.
 
+## Area
+
+| block | area | source |
+|---|---|---|
+| ota1 with its choppers, chop driver and CMFB | 128.9 × 109.2 µm (14072 µm²) | drawn, run A (signoff's area figure) |
+| sequencer | 925 µm² of standard cells at 39 % utilisation | stock flow, sky130hd, run A |
+| MIM capacitors outside ota1 (C1, C2, the bias cell's and OTA2's) | 39,700 µm² of plate | the schematics' MIM units |
+| the rest | not drawn | |
+
+The other blocks are not drawn yet, so the IP has no total area. The MIM plates can sit over
+devices in the layout, so their area is no lower bound for the cell.
+
 ## Plots
+
+Each plot names its run in its lower right corner.
 
 ![Model spectrum at the worst corner](datasheet_spectrum.png)
 
 The model's spectrum at the corner with the lowest SNDR (ss_cold), a −6 dBFS sine at gain one over
 2^17 periods (run B). The in-band floor is set by the resistors' and OTA1's thermal noise and by
-the charge that each chop toggle moves; the second-order shaping rises above 10 kHz.
+the charge that each chop toggle moves. The second-order shaping rises above 10 kHz.
 
 ![Density error against input](datasheet_density_error.png)
 
 Density minus g·(X − Y)/(X + Y) on the model at three corners, X from 50 to 400 mV with
-X + Y = 450 mV, at gain one and, where the loop is in range, at gain four (run B; 16384 periods a
-point). Every point lies within 3e-4 of ideal; docs/model-records.md holds the table.
+X + Y = 450 mV, at gain one and, where the loop is in range, at gain four (run B, 16384 periods a
+point). The axis spans ±1e-3, a tenth of the 0.01 bar. Every one of the 78 points lies within
+1.5e-4 of ideal, and docs/model-records.md holds the table.
 
 ![OTA1 loop gain](datasheet_ota1_loop.png)
 
 OTA1's differential loop gain in its integrator, loaded by C1 and the second integrator, with
-ota1 extracted (run B, ota1_loop's deck with its curve written out).
+ota1 extracted (run B, ota1_loop's deck with its curve written out). The dots mark the crossover,
+17.7 / 22.3 / 15.5 MHz, and the phase margin there, 94.5 / 107.6 / 82.8°.
 
 ![Drawn core](ota1_layout.png)
 
-The drawn core: ota1 with its choppers, chop driver and CMFB, 128.9 × 109.2 µm (`make layout_png`).
+The drawn core: ota1 with its choppers, chop driver and CMFB, 128.9 × 109.2 µm (`make layout_png`
+on commit 5060cbc).
 
 ## SNDR against level and the dead band
 
-On the model (run B, docs/model-records.md), SNDR at gain one rises from 83.9 / 82.6 / 85.0 dB at
-−12 dBFS to 95.5 / 93.4 / 95.1 dB at −1 dBFS. Below −20 dBFS it falls faster than the level
-(about 26 dB at −60 dBFS at tt), because the in-band error from the chop charges does not scale
-with the signal. A sweep through X = Y at tt (docs/model-deadband.md, `make model_deadband`) shows
-the density held within 2e-5 of zero from ratio 0 to 1e-4: a dead band about 1e-4 wide, which
-the same sweep without the chop charges does not show.
+On the model (run B, docs/model-records.md), SNDR at gain one rises from 85.3 / 82.0 / 85.1 dB at
+−12 dBFS to 94.5 / 94.9 / 95.7 dB at −1 dBFS. Referred to X − Y at X + Y = 450 mV, the in-band
+noise and distortion is 4 to 9 µV rms from −40 to −1 dBFS at every corner. At −60 dBFS it rises to
+14.4 / 11.9 / 5.6 µV rms, because the in-band error from the chop charges does not scale with the
+signal. At gain four the −6 dBFS sine of its own full scale gives 84.8 / 84.9 / 84.3 dB, or
+2.3 / 2.3 / 2.4 µV rms referred to X − Y.
+
+A sweep through X = Y at tt on run B's parameters (docs/model-deadband.md, `make model_deadband`)
+shows the density held within 2e-5 of zero from ratio 0 to 1e-4, a dead band at least 1e-4 wide.
+The same sweep without the chop charges shows none.
 
 ## The ripple and the two-tap feedback
 
 The 10 mV ripple at 156.25 kHz on X enters the reference, so the bitstream's shaped noise near
-fs/8 folds into the band and the in-band floor rises by about 30 dB at every corner. On the
+fs/8 folds into the band and the in-band floor rises by 33.4 / 26.5 / 33.1 dB (run A). On the
 model, feeding half of each feedback unit from the bit four periods earlier, with a direct path
-into the second integrator, cancels the fold: −0.4 / 0.8 / 2.3 dB of rise, with SNDR 90.3 / 89.4 /
-91.1 dB against 91.6 / 88.4 / 91.2 dB with one tap (run B, docs/model-records.md; the noise seeds
-alone move SNDR by about 2 dB). It widens the integrators' swings, to 1.48 V on v1 at −1 dBFS at
-ff_hot, where OTA1 still has 83.5 dB of gain at 1.4 V. OTA2 can't swing past about 0.75 to
-0.97 V (differential), because the wells of its output short's PMOS devices sit on the outputs,
-and the model takes that clamp from its swing bench. The two-tap feedback is not built on
-transistors in this release, so the ripple row is printed as
-missed: expect the bitstream's in-band floor to rise by about 30 dB when the sensor's excitation
+into the second integrator, cancels the fold: 1.2 / −1.7 / 0.7 dB of rise, with SNDR 90.4 / 87.9 /
+90.5 dB against 91.8 / 87.9 / 90.9 dB with one tap (run B, docs/model-records.md). The noise seeds
+alone move SNDR by up to 2.9 dB. The two-tap loop widens the integrators' swings, to 1.48 V on v1
+and 1.57 V on v2 at −1 dBFS at ff_hot, where OTA1 still has 83.5 dB of gain at 1.4 V and OTA2 has
+none left at 1.6 V. The model takes both OTAs' gain against swing from their swing benches. The
+two-tap feedback is not built on transistors in this release, so the ripple row is printed as
+missed. Expect the bitstream's in-band floor to rise by about 30 dB when the sensor's excitation
 carries a ripple at fs/8, and filter the excitation if your application needs the full SNDR.
 
-At ss_cold the model's SNDR of 88.4 dB misses the 90 dB stretch row. The chop charge that follows
-the integrating current costs about 4.6 dB there (93.0 dB without it, in the same records), and the
-noise seeds 1 to 6 give 88.4 to 90.6 dB for the same record. That charge grows as the supply
-falls (design notes, note 48), so it is set by the chopper's drive at 1.62 V.
+At ss_cold the model's SNDR of 87.9 dB misses the 90 dB stretch row. The chop charge that follows
+the integrating current costs about 5.4 dB there (93.3 dB without it, in the same records), and
+the noise seeds 1 to 6 give 87.7 to 90.4 dB for the same record. That charge is set by how fast
+the drawn core's phase buffers drive their wiring at 1.62 V (design notes, note 58).
