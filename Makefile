@@ -242,7 +242,8 @@ RUN_COMMIT := $(shell git describe --always 2>/dev/null || echo no commit)$(shel
 
 model_records: all
 	signoff sim signoff/cascaderatio.toml model --corner tt,ss_cold,ff_hot --out build/records/sim
-	@# Keep going past a missed fbsw_edge_mismatch row: model_records.py fails unless all 20 samples printed e
+	@# Keep going when a sample misses fbsw_edge_mismatch: the records take every sample's e, and
+	@# model_records.py fails unless all 20 printed one
 	-signoff sim signoff/cascaderatio.toml fbsw_edge_sample --corner tt --samples 20 -j 2 --out build/records/edge
 	$(PYTHON) tools/model_records.py --work build/records \
 	  --edge-samples build/records/edge/spec/fbsw_edge_sample --edge-count 20 \

@@ -14,17 +14,7 @@ save vxp#branch vxn#branch vyp#branch vyn#branch
 meas tran iavg avg vdd#branch from=$&t_first to=$&t_last
 let power_mw = -iavg*vdd_end*1000
 print power_mw
-* Average each sensor pin's current into the IP over the same window. ngspice gives a source's
-* current into its positive terminal, which is the current out of the pin, so the sign is turned.
-meas tran ixp avg vxp#branch from=$&t_first to=$&t_last
-meas tran ixn avg vxn#branch from=$&t_first to=$&t_last
-meas tran iyp avg vyp#branch from=$&t_first to=$&t_last
-meas tran iyn avg vyn#branch from=$&t_first to=$&t_last
-let i_xp_ua = -ixp*1e6
-let i_xn_ua = -ixn*1e6
-let i_yp_ua = -iyp*1e6
-let i_yn_ua = -iyn*1e6
-print i_xp_ua i_xn_ua i_yp_ua i_yn_ua
+.include inc/mod_pin_currents.spice
 .include inc/mod_decisions.spice
 rusage all
 .endc

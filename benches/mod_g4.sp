@@ -10,17 +10,7 @@ mod_g4: whole modulator on transistors, X = 240 mV, Y = 210 mV, gain four: densi
 * Keep the sensor sources' currents for each pin's input current
 save vxp#branch vxn#branch vyp#branch vyn#branch
 .include inc/mod_run.spice
-* Average each sensor pin's current into the IP over the same window. ngspice gives a source's
-* current into its positive terminal, which is the current out of the pin, so the sign is turned.
-meas tran ixp avg vxp#branch from=$&t_first to=$&t_last
-meas tran ixn avg vxn#branch from=$&t_first to=$&t_last
-meas tran iyp avg vyp#branch from=$&t_first to=$&t_last
-meas tran iyn avg vyn#branch from=$&t_first to=$&t_last
-let i_xp_ua = -ixp*1e6
-let i_xn_ua = -ixn*1e6
-let i_yp_ua = -iyp*1e6
-let i_yn_ua = -iyn*1e6
-print i_xp_ua i_xn_ua i_yp_ua i_yn_ua
+.include inc/mod_pin_currents.spice
 .include inc/mod_decisions.spice
 rusage all
 .endc

@@ -17,7 +17,6 @@ ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE_MV = 450.0
 # density row of the transistor benches, used as the bar of the linearity records
 DENSITY_BAR = 0.01
-SUM_V = 0.45                                  # X + Y of the sine records, volts
 GAIN4_DBFS = -6 - 20 * math.log10(4)          # -6 dBFS of gain four's full scale, on gain one's
 SNDR_ROW_DB = 84.0
 
@@ -241,7 +240,7 @@ def gain_four(binary, corners, work, periods, jobs):
 
 def noise_uv(sine_dbfs, sndr_db):
     """In-band noise and distortion referred to X - Y, uV rms: the sine's X - Y over its SNDR."""
-    amplitude = SUM_V * 10 ** (sine_dbfs / 20)
+    amplitude = FULL_SCALE_MV * 1e-3 * 10 ** (sine_dbfs / 20)
     return amplitude / math.sqrt(2) * 10 ** (-sndr_db / 20) * 1e6
 
 
