@@ -85,7 +85,9 @@ from a model.
 fbsw_edge_sample also prints e with chop held at 0 alone: −2.05e-4 to 1.38e-4 over the same 20
 samples, 10 of them beyond 1e-4. That part follows ota1's input offset, which chop reverses at the
 summing nodes (design notes, note 55). A dash: the bench holds ota1 and its row is not an ota1 or
-whole-circuit row, so it was not run on the schematic. The power row is set at typical; mod_g1
+whole-circuit row, so it was not run on the schematic. Run C also ran ota1_noise at ss_cold and
+ff_hot, beside its row at typical; at ss_cold the schematic gave no linear operating point, so that
+run printed no figure (design notes, note 61). The power row is set at typical; mod_g1
 gave 0.542 and 0.711 mW at ss_cold and ff_hot in run A. The project's own rows of the comparator
 beside these, from run A: decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), systematic offset
 under 1 µV (limit ±10 mV) and current 29 / 28 / 31 µA (limit 60 µA). No whole-circuit run made a
@@ -152,6 +154,8 @@ Measured on this machine (8 cores, AMD EPYC) on 2026-12-24; each row names its c
 | `make demo` on a built tree of 97791e5, machine otherwise idle | 223 s | 3.7 CPU-minutes |
 | .ci/run on a clean clone of 5060cbc (installs, build, `make test`), run A | 17.6 minutes (1058 s) | 101.2 CPU-minutes |
 | `make test` inside that run | 1047 s | (within the 101.2) |
+| .ci/run on a clean clone of dd3b36c (the pins' current measure in a shared include; every row's figure equal to run A's) | 16.9 minutes (1015 s) | 97.0 CPU-minutes |
+| `make test` inside that run | 1001 s | (within the 97.0) |
 
 The CPU-minutes are those that .ci/run prints on its `CI time:` line (user and system time of every
 process that it started). The whole-circuit transients are most of them: in run A each took 1.7 to

@@ -591,3 +591,16 @@ ci_time row is gone from signoff/pending.
     now holds for every sample. That is three times the ±1 mV of earlier scratch runs. The offset
     sits at the quantiser, after both integrators, where the loop's gain divides it; the whole
     circuit was not run with a comparator mismatch draw.
+
+## Operating points outside CI's runs
+
+61. **Two benches' operating points under conditions that CI does not run.** ota1_noise on the
+    schematic at ss_cold (`signoff sim signoff/cascaderatio.toml ota1_noise --schematic --corner
+    ss_cold` at 5060cbc) found a false operating point after "Dynamic gmin stepping failed", with
+    both outputs outside their swing; a .nodeset on the servo's node as well did not help. Its
+    row is set at typical, and the extracted core, which CI runs, passes at every corner in the
+    model bench. ota1_chop with five mismatch samples at tt printed no figure for sample 4,
+    because the ota1 benches' check bounds out1's common mode at 20 mV from vcm1 and ota1's CMFB
+    offset under mismatch can exceed it (note 54 met the same in fbsw_edge). Neither is mended
+    here: both stand as listed misses in the README's schematic column and in
+    docs/ota1-chop-mismatch.md.
