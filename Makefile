@@ -27,7 +27,7 @@ BUILD_STEPS      := cells cosim layout extract model
 cells.products   := $(NETS)
 cells.tools      := xschem
 cells.kit        := $(XSCHEMRC)
-cosim.products   := build/seq_cosim.so
+cosim.products   := build/ratio_logic_cosim.so
 cosim.tools      := ngspice verilator g++
 layout.products  := build/layout/ota1.gds
 layout.tools     := magic grep
@@ -130,13 +130,14 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 netlists: $(NETS)
 	$(PYTHON) tools/netcheck.py $(NETS)
 
-# The sequencer in ngspice: Verilator through ngspice's vlnggen script. Its output is named
-# after the first Verilog (.v) file, the wrapper with one input and one output vector.
-cosim: build/seq_cosim.so
+# The logic in ngspice: Verilator through ngspice's vlnggen script. Its output is named after
+# the first Verilog (.v) file, the wrapper with one input and one output vector.
+RTL := rtl/seq.sv rtl/autorange.sv rtl/decim.sv rtl/ratio_logic.sv
+cosim: build/ratio_logic_cosim.so
 
-build/seq_cosim.so: rtl/seq.sv rtl/seq_cosim.v
-	@mkdir -p build && rm -rf build/seq_cosim_obj_dir $@
-	cd build && ngspice vlnggen ../rtl/seq.sv ../rtl/seq_cosim.v > vlnggen.log 2>&1
+build/ratio_logic_cosim.so: $(RTL) rtl/ratio_logic_cosim.v
+	@mkdir -p build && rm -rf build/ratio_logic_cosim_obj_dir $@
+	cd build && ngspice vlnggen $(RTL:%=../%) ../rtl/ratio_logic_cosim.v > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen built no library; see build/vlnggen.log"; exit 1; }
 
 clean:
@@ -213,7 +214,7 @@ layout_png: build/layout/ota1.gds
 # with blocking assignments from initialised variables, so those three warnings are off; every
 # other -Wall warning stops the build. --unroll-count 8 keeps the set-up's matrix loops rolled
 # (a fourth of the build time, and a faster run).
-MODEL_SRC := rtl/seq.sv model/loop.sv model/modulator.sv model/run.sv
+MODEL_SRC := $(RTL) model/loop.sv model/modulator.sv model/run.sv
 PARAMS    ?= model/params/typical.params
 .PHONY: model model_deadband
 

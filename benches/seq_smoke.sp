@@ -7,7 +7,7 @@ let vh = 0.9
 
 * Copy the bridges with $ROOT set, because plain ngspice does not replace it as signoff does
 set root = "`pwd`"
-shell sh -c "mkdir -p build/seq_smoke && sed -e 's,[$]ROOT,$root,g' benches/inc/seq.spice 1>build/seq_smoke/seq.spice"
+shell sh -c "mkdir -p build/seq_smoke && sed -e 's,[$]ROOT,$root,g' benches/inc/logic.spice 1>build/seq_smoke/logic.spice"
 
 * Build the circuit. clk20 rises at 25.5 ns + k 50 ns and rst_n at 1 us, so tick 0 of period 0 is
 * the 23rd clk20 edge (1125.5 ns). cmp changes at tick 8 of the period before, away from the
@@ -15,13 +15,13 @@ shell sh -c "mkdir -p build/seq_smoke && sed -e 's,[$]ROOT,$root,g' benches/inc/
 * would not follow.
 circbyline seq_smoke circuit
 circbyline .param vdd=$vdd
-circbyline .include build/seq_smoke/seq.spice
+circbyline .include build/seq_smoke/logic.spice
 circbyline vclk clk_s 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
 circbyline rclk clk_s clk20 50
 circbyline vrst rst_s 0 PWL(0 0 1u 0 1.001u {vdd})
 circbyline rrst rst_s rst_n 50
 circbyline vcmp cmp 0 PWL(0 0 1525n 0 1526n {vdd} 5525n {vdd} 5526n 0 6325n 0 6326n {vdd} 7125n {vdd} 7126n 0 9525n 0 9526n {vdd} 11925n {vdd} 11926n 0 13525n 0 13526n {vdd} 14325n {vdd} 14326n 0 15125n 0 15126n {vdd})
-circbyline xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
+circbyline xlogic clk20 rst_n cmp 0 0 0 0 0 clk_cmp fb fb_n chop rst_int bs bs_strobe range_out logic_dcosim
 circbyline .save v(clk20) v(cmp) v(clk_cmp) v(fb) v(fb_n) v(chop) v(rst_int) v(bs) v(bs_strobe)
 circbyline .end
 
@@ -43,7 +43,7 @@ meas tran cc1 when v(clk_cmp)=$&vh rise=1
 meas tran cc2 when v(clk_cmp)=$&vh rise=2
 meas tran ccf when v(clk_cmp)=$&vh fall=1
 if cc1 < 0 | cc2 < 0 | ccf < 0
-  echo seq_smoke: FAIL clk_cmp does not toggle (is build/seq_cosim.so built and loaded?)
+  echo seq_smoke: FAIL clk_cmp does not toggle (is build/ratio_logic_cosim.so built and loaded?)
   quit 1
 end
 let clk_cmp_period_ns = (cc2 - cc1)/1n

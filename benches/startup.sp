@@ -9,12 +9,12 @@ startup: whole circuit from a supply ramp with no initial conditions
 .include inc/mod_circuit.spice
 
 * Run clk20 as an analog pin here: a 1 ns edge through 50 Ohm into the pin's load. The density
-* runs give the sequencer a digital clock (inc/seq.spice), so this bench alone runs the pin's edge.
+* runs give the logic a digital clock (inc/logic.spice), so this bench alone runs the pin's edge.
 vclk sclk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk sclk clk20 50
 cclk clk20 0 0.2p
-xseq clk20 rst_n cmp clk_cmp fb fb_n chop rst_int bs bs_strobe seq_dcosim
-.include inc/seq.spice
+xlogic clk20 rst_n cmp rng_in 0 0 0 0 clk_cmp fb fb_n chop rst_int bs bs_strobe rng logic_dcosim
+.include inc/logic.spice
 .control
 set num_threads=1
 save v(vdd) v(ibias) v(xmod.vcm1) v(xmod.vcm2) v(xmod.out1p) v(xmod.out1n) v(xmod.out2p) v(xmod.out2n) v(bs) v(bs_strobe)

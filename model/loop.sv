@@ -273,9 +273,9 @@ module loop_model #(
     int  link_to [0:15];
     int  links;
 
-    // A switch state is {second tap on, fb, second tap}
-    real source_gain [0:7][0:3];            // [state][source]: d(i_p - i_n)/d(source)
-    real g_sum [0:7];                       // -d(i_p - i_n)/d(vg)
+    // A switch state is {gain four, second tap on, fb, second tap}
+    real source_gain [0:15][0:3];           // [state][source]: d(i_p - i_n)/d(source)
+    real g_sum [0:15];                      // -d(i_p - i_n)/d(vg)
 
     // verilator lint_off UNUSEDSIGNAL
     task automatic stamp(int i, int j, real g);
@@ -296,11 +296,11 @@ module loop_model #(
         end
     endtask
 
-    task automatic solve_network(logic [2:0] state);
+    task automatic solve_network(logic [3:0] state);
         real g_in, g_half, g_cross, pivot, factor, swap, d_p, d_n;
         int  best;
 
-        g_in = (gain_four ? 4.0 : 1.0) / (r_unit + ron_in);
+        g_in = (state[3] ? 4.0 : 1.0) / (r_unit + ron_in);
         g_half = 1.0 / (2.0 * r_unit);
         g_cross = 1.0 / ron_fb;
         for (int i = 0; i < 8; i++) begin
@@ -377,8 +377,8 @@ module loop_model #(
     localparam logic [1:0] WHOLE = 2'd0, BEFORE = 2'd1, AFTER = 2'd2;
     localparam logic [2:0] REFERENCE = 3'b111;     // fb = 1 on both taps, as fbsw_edge drives it
 
-    real phi [0:7][0:2][0:3][0:3];          // [state][part][row][column]
-    real gam [0:7][0:2][0:3][0:3];
+    real phi [0:15][0:2][0:3][0:3];         // [state][part][row][column]
+    real gam [0:15][0:2][0:3][0:3];
     real x [0:3];
     real x_next [0:3];
     real expo [0:7][0:7];
@@ -436,7 +436,7 @@ module loop_model #(
         end
     endtask
 
-    task automatic discretise(logic [2:0] state, logic [1:0] part, real length);
+    task automatic discretise(logic [3:0] state, logic [1:0] part, real length);
         real wp1, wp2, k2, g;
         wp1 = 2.0 * PI * gbw1 / a1;
         wp2 = 2.0 * PI * gbw2 / a2;
@@ -481,7 +481,7 @@ module loop_model #(
 
     bit  ready = 1'b0;
     real sigma_ota;                         // per step, volts
-    real sigma_res;                         // per step, amperes differential
+    real sigma_res [2];                     // [gain four] per step, amperes differential
     real flicker [POLES];
     real flicker_keep [POLES];
     real flicker_kick [POLES];
@@ -497,16 +497,18 @@ module loop_model #(
         // Solve the network and the loop for each switch state
         step_drv = int'($floor(t_drv / H));
         frac_drv = t_drv / H - step_drv;
-        for (int c = 0; c < 8; c++) begin
-            solve_network(c[2:0]);
-            discretise(c[2:0], WHOLE, H);
-            discretise(c[2:0], BEFORE, frac_drv * H);
-            discretise(c[2:0], AFTER, (1.0 - frac_drv) * H);
+        for (int c = 0; c < 16; c++) begin
+            solve_network(c[3:0]);
+            discretise(c[3:0], WHOLE, H);
+            discretise(c[3:0], BEFORE, frac_drv * H);
+            discretise(c[3:0], AFTER, (1.0 - frac_drv) * H);
         end
 
         // Size the noise sources for the step
-        units = 2.0 * (gain_four ? 4.0 : 1.0) / (r_unit + ron_in) + 2.0 / (r_unit + ron_fb);
-        sigma_res = $sqrt(2.0 * 4.0 * BOLTZMANN * temp * units / (2.0 * H));
+        for (int g = 0; g < 2; g++) begin
+            units = 2.0 * ((g == 1) ? 4.0 : 1.0) / (r_unit + ron_in) + 2.0 / (r_unit + ron_fb);
+            sigma_res[g] = $sqrt(2.0 * 4.0 * BOLTZMANN * temp * units / (2.0 * H));
+        end
         sigma_ota = vn1 / $sqrt(2.0 * H);
         rng = splitmix({32'h6A09E667, seed});
         spare_ready = 1'b0;
@@ -536,8 +538,8 @@ module loop_model #(
 
         gain_name = gain_four ? "four" : "one";
         twotap_name = twotap ? "on" : "off";
-        $display("loop_model: gain %s, two-tap %s, %0d steps of %0.4f ns a tick, summing nodes %0.3f uS",
-                 gain_name, twotap_name, STEPS, H * 1e9, g_sum[3'b100] * 1e6);
+        $display("loop_model: gain %s at the start, two-tap %s, %0d steps of %0.4f ns a tick, summing nodes %0.3f uS (gain four %0.3f uS)",
+                 gain_name, twotap_name, STEPS, H * 1e9, g_sum[4'b0100] * 1e6, g_sum[4'b1100] * 1e6);
     endtask
 
     // ---- Tick by tick ----------------------------------------------------------------------
@@ -547,6 +549,7 @@ module loop_model #(
     real    t_last = -1.0;
     int     tick = 99;                      // index of the tick that starts at this rise
     logic   fb_last = 1'b0;
+    logic   gain_last = 1'b0;
     logic   chop_last = 1'b0;
     logic   tap2 = 1'b0;
     logic   tap2_last = 1'b0;
@@ -575,12 +578,12 @@ module loop_model #(
         return (v < 0.0) ? -size : size;
     endfunction
 
-    function automatic real network_current(logic [2:0] state, real x_now, real y_now);
+    function automatic real network_current(logic [3:0] state, real x_now, real y_now);
         return (source_gain[state][0] - source_gain[state][1]) * x_now / 2.0
              + (source_gain[state][2] - source_gain[state][3]) * y_now / 2.0;
     endfunction
 
-    task automatic step(logic [2:0] state, logic [1:0] part, real i1, real ve, real ic, real ve2);
+    task automatic step(logic [3:0] state, logic [1:0] part, real i1, real ve, real ic, real ve2);
         for (int i = 0; i < 4; i++)
             x_next[i] = phi[state][part][i][0] * x[0] + phi[state][part][i][1] * x[1]
                       + phi[state][part][i][2] * x[2] + phi[state][part][i][3] * x[3]
@@ -591,7 +594,7 @@ module loop_model #(
 
     task automatic advance(real t_start);
         real t, x_now, y_now, swing, sum_now, ve_chop, i_noise, ve, ve2, q_fs, edges, peak;
-        logic [2:0] old_state, new_state;
+        logic [3:0] old_state, new_state;
         bit toggled;
 
         // Move the taps at tick 1. For four periods after a reset the second tap's switches stay
@@ -612,8 +615,8 @@ module loop_model #(
             end
         end
         edges = ((fb != fb_last) ? 0.5 : 0.0) + ((tap2_on && tap2_on_last && tap2 != tap2_last) ? 0.5 : 0.0);
-        old_state = {tap2_on_last, fb_last, tap2_last};
-        new_state = {tap2_on, fb, tap2};
+        old_state = {gain_last, tap2_on_last, fb_last, tap2_last};
+        new_state = {gain_four, tap2_on, fb, tap2};
         ve_chop = (chop ? -vos1 : vos1) + vos1_res;
 
         // Step the flicker poles once a period
@@ -635,7 +638,7 @@ module loop_model #(
             q_fs = sum_now / r_unit * T;
             x[0] += (q_mid + q_slope * x[1]) / c1;
             x[0] += (e_chop - e_edge) / 2.0 * q_fs * network_current(new_state, x_now, y_now)
-                    / network_current(REFERENCE, sum_now / 2.0, sum_now / 2.0) / c1;
+                    / network_current({gain_four, REFERENCE}, sum_now / 2.0, sum_now / 2.0) / c1;
         end
 
         for (int j = 0; j < STEPS; j++) begin
@@ -658,7 +661,7 @@ module loop_model #(
             // Draw the noise
             i_noise = 0.0;
             if (sigma_ota > 0.0) ve += sigma_ota * gauss();
-            if (sigma_res > 0.0) i_noise = sigma_res * gauss();
+            if (sigma_res[gain_four] > 0.0) i_noise = sigma_res[gain_four] * gauss();
 
             // Step, splitting the step in which the fb edge reaches the switches
             if (j < step_drv) begin
@@ -704,6 +707,7 @@ module loop_model #(
 
         t_last = $realtime;
         fb_last = fb;
+        gain_last = gain_four;
         chop_last = chop;
         tap2_last = tap2;
         tap2_on_last = tap2_on;

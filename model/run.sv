@@ -7,14 +7,17 @@ module model_run;
     logic clk20 = 1'b0;
     logic rst_n = 1'b0;
     logic bs, bs_strobe;
+    logic [28:0] word;
+    logic word_valid, word_range, word_ok;
     // verilator lint_off UNUSEDSIGNAL
-    logic cmp, clk_cmp, fb, fb_n, chop, rst_int;
+    logic cmp, clk_cmp, fb, fb_n, chop, rst_int, range_out;
     // verilator lint_on UNUSEDSIGNAL
 
     modulator_model dut (
         .clk20(clk20), .rst_n(rst_n),
         .cmp(cmp), .clk_cmp(clk_cmp), .fb(fb), .fb_n(fb_n), .chop(chop),
-        .rst_int(rst_int), .bs(bs), .bs_strobe(bs_strobe)
+        .rst_int(rst_int), .bs(bs), .bs_strobe(bs_strobe), .range_out(range_out), .word(word),
+        .word_valid(word_valid), .word_range(word_range), .word_ok(word_ok)
     );
 
     always #25 clk20 = ~clk20;
@@ -24,7 +27,10 @@ module model_run;
     int    written = 0;
     int    ones = 0;
     int    fd;
+    int    words_fd = 0;
+    int    words = 0;
     string path;
+    string words_path;
     real   v1_start = 0.0;
     real   v2_start = 0.0;
 
@@ -38,6 +44,10 @@ module model_run;
         settle = (periods / 2 < 1024) ? periods / 2 : 1024;
         fd = $fopen(path, "w");
         if (fd == 0) $fatal(1, "model_run: can't write %s", path);
+        if ($value$plusargs("words=%s", words_path)) begin
+            words_fd = $fopen(words_path, "w");
+            if (words_fd == 0) $fatal(1, "model_run: can't write %s", words_path);
+        end
         #1012.5 rst_n = 1'b1;
     end
 
@@ -47,6 +57,14 @@ module model_run;
         wait (periods > 0);
         #((periods + 100) * 800.0 + 10000.0);
         $fatal(1, "model_run: only %0d of %0d bits after %0.1f us", written, periods, $realtime / 1000.0);
+    end
+
+    // Write each word with its gain and flag while the bits are written
+    always @(posedge clk20) begin
+        if (word_valid && words_fd != 0 && written < periods) begin
+            $fdisplay(words_fd, "%0d %0d %0d", $signed(word), word_range, word_ok);
+            words++;
+        end
     end
 
     // Write one bit a period
@@ -68,6 +86,10 @@ module model_run;
 
             if (written == periods) begin
                 $fclose(fd);
+                if (words_fd != 0) begin
+                    $fclose(words_fd);
+                    $display("model_run: %0d words written to %s", words, words_path);
+                end
                 $display("model_run: %0d bits written to %s, mean of the bits %0.6f", written, path,
                          2.0 * ones / written - 1.0);
                 $display("model_run: |v1| up to %0.4f V and |v2| up to %0.4f V in the first %0d periods",

@@ -10,7 +10,11 @@ module seq (
     output logic chop,      // chop phase for ota1
     output logic rst_int,   // integrator reset for cint1 and rcint2
     output logic bs,        // bitstream: 1 is +1 in the density
-    output logic bs_strobe  // rising edge marks each new bs of the measured run
+    output logic bs_strobe, // rising edge marks each new bs of the measured run
+    input  logic gain_next, // gain to take at the next tick 1: 1 is gain four
+    output logic range_out, // gain in force, to innet's range
+    output logic bit_new,   // high for the clk20 tick after bs takes a bit
+    output logic rst_sync_n // synchronised reset for the rest of the logic
 );
 
     localparam int unsigned RESET_PERIODS = 4;
@@ -23,6 +27,7 @@ module seq (
     end
     logic rst_s_n;
     assign rst_s_n = sync[1];
+    assign rst_sync_n = rst_s_n;
 
     // Count ticks; 15 in reset, so tick 0 (clk_cmp rises) is the first edge after release
     logic [3:0] tick;
@@ -44,14 +49,19 @@ module seq (
             fb        <= 1'b0;
             fb_n      <= 1'b1;
             chop      <= 1'b0;
+            range_out <= 1'b0;
+            bit_new   <= 1'b0;
         end else begin
             tick    <= tick_nx;
             clk_cmp <= ~tick_nx[3];                              // high on ticks 0..7
             bs_strobe <= !rst_int && (tick_nx >= 4'd2) && (tick_nx <= 4'd9);
+            bit_new <= 1'b0;
             // Take every register from one sample of cmp at tick 1. fb takes cmp itself, never
             // bs: fb <= bs would feed back the previous bit (1.06 T of delay, an unstable loop).
             // fb_n has its own register, so both phases of fbsw leave the same clock edge.
+            // Change the gain with fb, also in the reset periods, so innet settles before the run
             if (tick_nx == 4'd1) begin
+                range_out <= gain_next;
                 if (rst_int && nper != 3'(RESET_PERIODS)) begin
                     nper <= nper + 3'd1;
                 end else begin
@@ -61,6 +71,7 @@ module seq (
                     fb_n      <= ~cmp;
                     chop      <= cnt[cmp];
                     cnt[cmp]  <= ~cnt[cmp];
+                    bit_new   <= 1'b1;
                 end
             end
         end

@@ -6,6 +6,7 @@ cd "$(dirname "$0")/.."
 
 out=build/seq_bench
 params=model/params/typical.params
+rtl="rtl/seq.sv rtl/autorange.sv rtl/decim.sv rtl/ratio_logic.sv"
 model="model/loop.sv model/modulator.sv"
 
 # Inputs: gain, X and Y in mV, seed
@@ -30,7 +31,7 @@ figure() {
 
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v vvp > /dev/null || fail "vvp not found"
-for file in rtl/seq.sv $model $params tests/seq_bench.sv tests/seq_reset.sv; do
+for file in $rtl $model $params tests/seq_bench.sv tests/seq_reset.sv; do
     [ -f "$file" ] || fail "$file is missing"
 done
 rm -rf "$out"
@@ -40,7 +41,7 @@ mkdir -p "$out"
 for bench in seq_bench seq_reset; do
     say "compiling $bench"
     # shellcheck disable=SC2086
-    iverilog -g2012 -o "$out/$bench.vvp" rtl/seq.sv $model "tests/$bench.sv" > "$out/$bench.compile.log" 2>&1 ||
+    iverilog -g2012 -o "$out/$bench.vvp" $rtl $model "tests/$bench.sv" > "$out/$bench.compile.log" 2>&1 ||
         { cat "$out/$bench.compile.log" >&2; fail "$bench does not compile"; }
 done
 

@@ -1,7 +1,7 @@
 * Whole-circuit bench around the modulator
-* The deck sets xin and yin (X and Y, volts), rng (1 selects gain four) and trel (rst_n's release),
-* and adds the sequencer: inc/mod_logic.spice in the density runs, an analog clk20 in the start-up
-* bench.
+* The deck sets xin and yin (X and Y, volts), rng (the range pin: 1 selects gain four) and trel
+* (rst_n's release), and adds the logic: inc/mod_logic.spice in the density runs, an analog clk20 in
+* the start-up bench. The logic drives innet's range (node rng) from range_out.
 
 * Ramp the supply and the bias current together, with no initial conditions
 vdd vdd 0 pwl(0 0 5u {vdd})
@@ -17,7 +17,7 @@ rsxn sxn xn 1k
 rsyp syp yp 1k
 rsyn syn yn 1k
 vrng srng 0 dc {rng*vdd}
-rsrng srng rng 1k
+rsrng srng rng_in 1k
 
 * Release rst_n at trel through 50 Ohm into the pin's load. The decks put trel mid-way between two
 * clk20 edges (10.0125 us lies between 10.000 and 10.025 us), because on an edge the sequencer
