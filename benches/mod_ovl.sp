@@ -6,49 +6,14 @@ mod_ovl: whole modulator on transistors, gain four beyond full scale, then back 
 .control
 set num_threads=1
 
-* Turn each sensor source into a PWL that steps at 51.8 us with a 1 ns edge. The sequencer's
-* period 0 starts at 10.15 us and rst_int falls at tick 1 of period 4 (13.4 us), so the change
-* comes 48 periods later, 50 ns before the 49th strobe. X keeps its ripple, sampled
-* every 50 ns.
+* Step the sensor sources at 51.8 us. The sequencer's period 0 starts at 10.15 us and rst_int
+* falls at tick 1 of period 4 (13.4 us), so the change comes 48 periods later, 50 ns before the
+* 49th strobe.
 let x_new = 0.24
 let y_new = 0.21
-let x_old = @vxp[dc] - @vxn[dc]
-let y_old = @vyp[dc] - @vyn[dc]
 let t_change = 51.8u
-let dt = 50n
-let k = floor(t_change/dt + 0.5)
-let np = floor(284u/dt + 0.5) + 2
-let idx = vector(np)
-let tv = (idx - (idx gt k))*dt
-let tv[k+1] = t_change + 1n
-let new = idx gt k
-let rip = 5m*sin(2*pi*156.25k*tv)
-let xh = (1 - new)*x_old/2 + new*x_new/2
-let yh = (1 - new)*y_old/2 + new*y_new/2
-let w_xp = 0.6 + xh + rip
-let w_xn = 0.6 - xh - rip
-let w_yp = 0.6 + yh
-let w_yn = 0.6 - yh
-let p_xp = vector(2*np)
-let p_xn = vector(2*np)
-let p_yp = vector(2*np)
-let p_yn = vector(2*np)
-let i = 0
-while i < np
-  let p_xp[2*i] = tv[i]
-  let p_xn[2*i] = tv[i]
-  let p_yp[2*i] = tv[i]
-  let p_yn[2*i] = tv[i]
-  let p_xp[2*i+1] = w_xp[i]
-  let p_xn[2*i+1] = w_xn[i]
-  let p_yp[2*i+1] = w_yp[i]
-  let p_yn[2*i+1] = w_yn[i]
-  let i = i + 1
-end
-alter @vxp[pwl] = p_xp
-alter @vxn[pwl] = p_xn
-alter @vyp[pwl] = p_yp
-alter @vyn[pwl] = p_yn
+let t_stop = 284u
+.include inc/mod_step.spice
 
 * Run the whole circuit to the 336th strobe
 save v(bs) v(bs_strobe) v(vdd) v(rst_int) v(clk_cmp) v(cmp) v(xp) v(xn)

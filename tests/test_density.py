@@ -291,6 +291,44 @@ def test_rest_with_too_few_strobes_fails():
     assert_fails(run(write_stream("rest_short", [1] * 9), window=("--skip", 8, "--rest")), ["9", "2 or more"])
 
 
+# ---- two windows, one a file, by label ----------------------------------------------------------
+
+def run_files(paths, label, window=("--skip", 4, "--count", 12)):
+    args = [sys.executable, str(TOOL), "--vdd", "1.8", *[str(a) for a in window]]
+    if label is not None:
+        args += ["--label", label]
+    return subprocess.run(args + [str(p) for p in paths], capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("order", ["four_first", "one_first"])
+def test_labels_name_each_files_window(order):
+    """A window of +1 +1 -1 (1/3) and one of +1 -1 -1 -1 (-1/2): each label keeps its own file's."""
+    third = write_stream("label_third", [-1] * 4 + repeat([1, 1, -1], 12))
+    half = write_stream("label_half", [1] * 4 + repeat([1, -1, -1, -1], 12))
+    paths, label = ([third, half], "four,one") if order == "four_first" else ([half, third], "one,four")
+    res = run_files(paths, label)
+    assert res.returncode == 0, res.stderr
+    assert figure(res.stdout, "four_density") == pytest.approx(float(expected(repeat([1, 1, -1], 12), 0, 12)), abs=1e-6)
+    assert figure(res.stdout, "one_density") == pytest.approx(float(expected(repeat([1, -1, -1, -1], 12), 0, 12)), abs=1e-6)
+    assert figure(res.stdout, "four_window_first") == 5
+    assert "\ndensity = " not in "\n" + res.stdout
+
+
+@pytest.mark.parametrize("label", [None, "four", "four,one,two", "four,four", "four,1one"])
+def test_labels_must_name_each_file_once(label):
+    path = write_stream("label_count", repeat([1, -1], 20))
+    res = run_files([path, path], label)
+    assert res.returncode == 2
+    assert "density" not in res.stdout
+    assert "--label" in res.stderr or "repeat" in res.stderr
+
+
+def test_one_missing_file_prints_no_window():
+    path = write_stream("label_good", repeat([1, -1], 20))
+    res = run_files([path, CASES / "density_no_such_file.txt"], "four,one")
+    assert_fails(res, ["no such file"])
+
+
 # ---- the format ngspice really writes --------------------------------------------------------------
 
 def test_reads_the_cosimulation_output():

@@ -92,7 +92,9 @@ def main(argv=None):
                     help="take every strobe after the skipped ones into the window, in place of --count")
     ap.add_argument("--mean", action="store_true",
                     help="also print the plain mean of the window's bits (mean = ...)")
-    ap.add_argument("file", help="file written by `wrdata FILE v(bs) v(bs_strobe)`")
+    ap.add_argument("--label", help="names for the files, comma-separated, one a file: each figure "
+                    "is printed as LABEL_NAME (needed with more than one file)")
+    ap.add_argument("file", nargs="+", help="file written by `wrdata FILE v(bs) v(bs_strobe)`")
     args = ap.parse_args(argv)
 
     # Check the arguments
@@ -105,25 +107,44 @@ def main(argv=None):
     if args.count < 2:
         print(f"density.py: --count must be 2 or more strobes, not {args.count}", file=sys.stderr)
         return 2
+    labels = args.label.split(",") if args.label is not None else [None]
+    if len(labels) != len(args.file) or (args.label is not None and not all(
+            label.isidentifier() for label in labels)):
+        print(f"density.py: give --label with one name a file ({len(args.file)} files, "
+              f"labels {args.label!r})", file=sys.stderr)
+        return 2
+    if len(set(labels)) != len(labels):
+        print(f"density.py: the labels {args.label!r} repeat a name", file=sys.stderr)
+        return 2
+
+    # Weigh each file's window, and print only when every file gave one
+    lines = []
+    for label, path in zip(labels, args.file):
+        prefix = f"{label}_" if label else ""
+        try:
+            lines += [prefix + line for line in window_figures(path, args)]
+        except DensityError as exc:
+            print(f"density.py: {exc}", file=sys.stderr)
+            return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+def window_figures(path, args):
+    """Lines 'name = value' of one file's window."""
 
     # Read the bits and weigh the window
-    try:
-        bits = bits_at_strobes(read_wrdata(args.file), args.vdd)
-        count = len(bits) - args.skip if args.rest else args.count
-        if count < 2:
-            raise DensityError(f"only {len(bits)} bs_strobe rising edges; the window after the "
-                               f"{args.skip} left out needs 2 or more")
-        d = density(bits, args.skip, count)
-    except DensityError as exc:
-        print(f"density.py: {exc}", file=sys.stderr)
-        return 1
-    print(f"density = {d:.6f}")
+    bits = bits_at_strobes(read_wrdata(path), args.vdd)
+    count = len(bits) - args.skip if args.rest else args.count
+    if count < 2:
+        raise DensityError(f"{path}: only {len(bits)} bs_strobe rising edges; the window after the "
+                           f"{args.skip} left out needs 2 or more")
+    lines = [f"density = {density(bits, args.skip, count):.6f}"]
     if args.mean:
-        print(f"mean = {sum(bits[args.skip:args.skip + count]) / count:.6f}")
-    print(f"bits = {len(bits)}")
-    print(f"window_first = {args.skip + 1}")
-    print(f"window_count = {count}")
-    return 0
+        lines.append(f"mean = {sum(bits[args.skip:args.skip + count]) / count:.6f}")
+    lines += [f"bits = {len(bits)}", f"window_first = {args.skip + 1}", f"window_count = {count}"]
+    return lines
 
 
 if __name__ == "__main__":

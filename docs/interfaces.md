@@ -52,11 +52,15 @@ project's architecture; where this page departs from it, the reason is given her
 | comp | out2p out2n clk_cmp cmp ibc VDD VSS |
 | modulator (hand-written, cells/modulator.spice) | Xp Xn Yp Yn range ibias clk_cmp fb fb_n chop rst_int cmp VDD VSS |
 
-The sequencer is rtl/seq.sv; in ngspice it runs through d_cosim (rtl/seq_cosim.v, one input
-vector {cmp, rst_n, clk20}, one output vector {bs_strobe, bs, rst_int, chop, fb_n, fb, clk_cmp}) with
-bridges in benches/inc/seq.spice, which the whole-circuit benches include beside the modulator.
-The density runs give clk20 to the co-simulation as a digital clock (seq_dcosim_dclk), because
-clk20 reaches no analog block; the start-up bench drives it as an analog pin (seq_dcosim).
+The logic is rtl/ratio_logic.sv, which holds the sequencer (rtl/seq.sv), the automatic range
+(rtl/autorange.sv) and the sinc3 decimator (rtl/decim.sv). In ngspice it runs through d_cosim
+(rtl/ratio_logic_cosim.v, one input vector din[7:0] = {rate, dwell[1:0], auto_range, range_in,
+cmp, rst_n, clk20} and one output vector dout[39:0] = {word[28:0], word_ok, word_range,
+word_valid, range_out, bs_strobe, bs, rst_int, chop, fb_n, fb, clk_cmp}) with bridges in
+benches/inc/logic.spice, which the whole-circuit benches include beside the modulator. range_out
+drives innet's range through the same output bridge as fb, and the word stays on digital nodes.
+The density runs give clk20 to the co-simulation as a digital clock (logic_dcosim_dclk), because
+clk20 reaches no analog block; the start-up bench drives it as an analog pin (logic_dcosim).
 
 ## Integrator reset
 
