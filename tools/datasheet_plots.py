@@ -132,6 +132,36 @@ def plot_loop_gain(folder, run, out):
     save(figure, out)
 
 
+def sinc3_db(frequency, ratio):
+    """Sinc3 magnitude in dB at the bit rate spectrum.FS and decimation ratio R."""
+    x = np.pi * np.asarray(frequency, dtype=float) / spectrum.FS
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = np.where(x == 0, 1.0, np.sin(ratio * x) / (ratio * np.sin(x)))
+    return 60 * np.log10(np.abs(gain) + 1e-30)
+
+
+def plot_sinc3(run, out):
+    """The decimator's response at both rates, from its transfer function."""
+    f = np.linspace(1.0, 12e3, 24000)
+    notes = {125: f"{sinc3_db(1e3, 125):.2f} dB at 1 kHz",
+             625: f"{sinc3_db(900.0, 625):.1f} dB at 900 Hz"}
+    figure, axis = plt.subplots(figsize=SIZE)
+    for ratio, colour in ((125, "tab:blue"), (625, "tab:orange")):
+        rate = spectrum.FS / ratio
+        axis.plot(f, sinc3_db(f, ratio), color=colour, linewidth=0.9,
+                  label=f"R = {ratio}, {rate / 1e3:g} kS/s: {notes[ratio]}")
+    axis.axvline(spectrum.BAND, color="tab:red", linestyle="--", linewidth=0.8, label="1 kHz")
+    axis.set_xlim(0, 12e3)
+    axis.set_ylim(-120, 3)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title("Sinc3 decimator, from its transfer function")
+    axis.legend(fontsize=8, loc="lower left")
+    axis.grid(True, linewidth=0.3)
+    stamp(figure, run)
+    save(figure, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's plots from `make datasheet`'s runs")
     parser.add_argument("--model", required=True, help="the model bench's folder, one subfolder a corner")
@@ -154,6 +184,7 @@ def main(argv=None):
                   out / "datasheet_spectrum.png")
     plot_density_error(args.records, args.run, out / "datasheet_density_error.png")
     plot_loop_gain(args.loop, args.run, out / "datasheet_ota1_loop.png")
+    plot_sinc3(args.run, out / "datasheet_sinc3.png")
     return 0
 
 
