@@ -247,6 +247,110 @@ def test_modulator_fundamental_is_the_larger_tone(big, small):
     assert found["sndr_db"] == pytest.approx(db(0.125 / 0.005), abs=0.1)
 
 
+# ---- word records ---------------------------------------------------------------------------------
+
+R = 125
+WORD_RATE = FS / R    # 10 kS/s
+WORDS = 2 ** 16       # 6553 bins in 1 kHz, so the noise estimate scatters by about 0.1 dB
+
+
+def write_words(name, density, decimation=R, flagged=3, gain_bit=0):
+    """Write densities as words (word / R^3 rounded), each `word word_range word_ok`, after
+    flagged lines of full scale alternately positive and negative."""
+    cube = decimation ** 3
+    lines = [f"{(-1) ** k * cube} {gain_bit} 0" for k in range(flagged)]
+    lines += [f"{int(round(d * cube))} {gain_bit} 1" for d in density]
+    path = CASES / f"spectrum_gen_words_{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def edit_line(path, number, text, name):
+    """A copy of a record with line number (from 1) replaced."""
+    lines = path.read_text().splitlines()
+    lines[number - 1] = text
+    copy = CASES / f"spectrum_gen_words_{name}.txt"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def sinc3_words(bits, decimation=R):
+    """The decimator's words of a +-1 bitstream by direct convolution, one every R bits."""
+    box = np.ones(decimation, dtype=np.int64)
+    taps = np.convolve(np.convolve(box, box), box)
+    return np.convolve(bits.astype(np.int64), taps)[decimation - 1:len(bits):decimation]
+
+
+# -0.2 + 0.5 sin (-6.02 dBFS) and white noise of 2e-5 rms: SNDR = 0.125 / (4e-10 * 2 B / fs)
+OFFSET, AMPLITUDE, SIGMA, TONE = -0.2, 0.5, 2e-5, 353.1
+KNOWN_SNDR = db(AMPLITUDE ** 2 / 2 / (SIGMA ** 2 * 2 * 1e3 / WORD_RATE))
+
+
+@pytest.fixture(scope="module")
+def known_words():
+    rng = np.random.default_rng(17)
+    t = np.arange(WORDS) / WORD_RATE
+    density = OFFSET + AMPLITUDE * np.sin(2 * np.pi * TONE * t) + SIGMA * rng.standard_normal(WORDS)
+    return write_words("known", density)
+
+
+def test_words_known_sndr(known_words):
+    """The known record read at R = 125: every figure within the noise estimate's scatter. A
+    factor of 2 in the density's scale moves signal_dbfs by 6 dB and the mean by 0.2, a factor
+    of 2 in the noise's power moves the SNDR by 3 dB, and any other R moves the tone's frequency."""
+    found = figures(run("--words", known_words))
+    print(f"expected SNDR {KNOWN_SNDR:.2f} dB")
+    assert found["sndr_db"] == pytest.approx(KNOWN_SNDR, abs=0.3)
+    assert found["signal_dbfs"] == pytest.approx(db(AMPLITUDE ** 2 / 2 / 0.5), abs=0.02)
+    assert found["mean"] == pytest.approx(OFFSET, abs=1e-4)
+    assert found["signal_hz"] == pytest.approx(TONE, abs=0.2)
+    assert found["samples"] == WORDS
+    assert found["flagged_words"] == 3
+    assert found["gain"] == 1
+    assert found["band_bins"] == math.floor(1e3 * WORDS / WORD_RATE)
+
+
+def test_words_at_gain_four(known_words):
+    lines = [line.rsplit(" ", 2) for line in known_words.read_text().splitlines()]
+    path = CASES / "spectrum_gen_words_four.txt"
+    path.write_text("\n".join(f"{word} 1 {ok}" for word, _, ok in lines) + "\n")
+    four = figures(run("--words", path))
+    one = figures(run("--words", known_words))
+    assert four["gain"] == 4
+    assert {k: v for k, v in four.items() if k != "gain"} == {k: v for k, v in one.items() if k != "gain"}
+
+
+def test_words_told_another_rate(known_words):
+    """Read as R = 625, the words fall 125 times in density and come at 2 kS/s, where a 1 kHz
+    band reaches fs/2: refused. In a 400 Hz band the tone reads at 70.6 Hz, 41.9 dB lower."""
+    assert_fails(run("--words", known_words, "--decimation", 625), ["reaches fs/2"])
+    found = figures(run("--words", known_words, "--decimation", 625, "--band", 400))
+    assert found["signal_hz"] == pytest.approx(TONE / 5, abs=0.1)
+    assert found["signal_dbfs"] == pytest.approx(db(AMPLITUDE ** 2 / 2 / 0.5) - 60 * math.log10(5), abs=0.02)
+
+
+def test_words_of_a_625_record_are_refused_at_125():
+    """Words written at R = 625 reach 0.7 * 625^3, far beyond 125^3."""
+    t = np.arange(2048) / (FS / 625)
+    path = write_words("r625", 0.7 * np.sin(2 * np.pi * 100.0 * t), decimation=625, flagged=0)
+    assert_fails(run("--words", path), ["r625.txt:2:", "beyond R^3 = 1953125", "R = 125"])
+
+
+def test_words_of_a_modulator_read_as_its_bits(modulator_case):
+    """The second-order modulator's bits and their sinc3 words: one tone, and SNDR above 100 dB
+    in both. The words' tone is 0.08 dB lower, sinc3's droop at 437 Hz."""
+    bits = np.where(np.array(modulator_case.read_text().split()) == "1", 1, -1)
+    words = sinc3_words(bits)
+    path = CASES / "spectrum_gen_words_mod2.txt"
+    path.write_text("".join(f"{w} 0 {int(k >= 3)}\n" for k, w in enumerate(words)))
+    from_bits = figures(run(modulator_case))
+    from_words = figures(run("--words", path))
+    droop = 3 * 20 * math.log10(math.sin(math.pi * 437.3 * R / FS) / (R * math.sin(math.pi * 437.3 / FS)))
+    assert from_words["sndr_db"] > 100.0
+    assert from_words["signal_hz"] == pytest.approx(from_bits["signal_hz"], abs=0.5)
+    assert from_words["signal_dbfs"] == pytest.approx(from_bits["signal_dbfs"] + droop, abs=0.01)
+
+
 # ---- what must fail -------------------------------------------------------------------------------
 
 def assert_fails(res, words):
@@ -311,3 +415,57 @@ def test_rise_of_unequal_lengths(modulator_case):
     longer = write_bits("mod2_longer", modulator(0.5 * np.sin(2 * np.pi * 437.3 * times(2 ** 16 + 1))))
     for pair in ((modulator_case, longer), (longer, modulator_case)):
         assert_fails(run("--rise", *pair), ["65536", "65537", "equal length"])
+
+
+# ---- word records that must fail ------------------------------------------------------------------
+
+def test_words_missing_or_empty():
+    assert_fails(run("--words", CASES / "spectrum_no_such_file.txt"), ["no such file"])
+    assert_fails(run("--words", CASES / "spectrum_empty.txt"), ["empty", "no words"])
+
+
+@pytest.mark.parametrize("case, words", [("garbled", ["garbled.txt:5", "not a number"]),
+                                         ("fields", ["fields.txt:4", "2 fields"]),
+                                         ("range", ["range.txt:5", "must be 0 or 1"])])
+def test_words_garbled(case, words):
+    assert_fails(run("--words", CASES / f"spectrum_words_{case}.txt"), words)
+
+
+def test_a_bitstream_is_not_a_word_record(modulator_case):
+    assert_fails(run("--words", modulator_case), ["1 fields"])
+
+
+def test_words_at_two_gains_are_refused(known_words):
+    """One word at gain four in the middle of a record at gain one."""
+    mixed = edit_line(known_words, 30000, "12345 1 1", "mixed")
+    assert_fails(run("--words", mixed), ["mixed.txt:30000", "one gain"])
+
+
+def test_a_flagged_word_after_the_start_is_refused(known_words):
+    late = edit_line(known_words, 30000, "12345 0 0", "late")
+    assert_fails(run("--words", late), ["late.txt:30000", "after the start"])
+
+
+def test_every_word_flagged(known_words):
+    path = CASES / "spectrum_gen_words_flagged.txt"
+    path.write_text("".join(line.rsplit(" ", 1)[0] + " 0\n" for line in known_words.read_text().splitlines()))
+    assert_fails(run("--words", path), ["every word is flagged"])
+
+
+def test_word_beyond_29_bits(known_words):
+    wide = edit_line(known_words, 100, f"{2 ** 28} 0 1", "wide")
+    assert_fails(run("--words", wide), ["wide.txt:100", "does not fit 29 bits"])
+
+
+def test_words_too_few_for_the_band():
+    """300 words put 30 bins in 1 kHz at 10 kS/s; a tone apart from DC needs 34."""
+    t = np.arange(300) / WORD_RATE
+    short = write_words("short", 0.5 * np.sin(2 * np.pi * 353.1 * t))
+    assert_fails(run("--words", short), ["300 words", "30 bins", "at least 340 words"])
+
+
+@pytest.mark.parametrize("args, word", [(("--decimation", "125", "x"), "goes with --words"),
+                                        (("--words", "x", "--decimation", "100"), "invalid choice"),
+                                        (("--words", "x", "y"), "give either")])
+def test_bad_word_arguments(args, word):
+    assert_fails(run(*args), [word])

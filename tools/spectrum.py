@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""In-band spectrum of a modulator bitstream"""
+"""In-band spectrum of a modulator bitstream or its words"""
 
 import argparse
 import math
 import os
+import re
 import sys
 
 # Keep to one thread, because OpenBLAS starts one a core and the runs go side by side
@@ -31,6 +32,13 @@ FULL_SCALE = 0.5
 ROUNDOFF = 1e-20
 
 LEVELS = {"1": 1.0, "+1": 1.0, "0": -1.0, "-1": -1.0}
+
+# Decimation ratios of the sinc3 words: R = 125 gives 10 kS/s, the 1 kHz band's rate. R = 625
+# gives 2 kS/s, the band's Nyquist rate, so its words serve a band of about 400 Hz only.
+DECIMATIONS = (125, 625)
+DECIMATION = 125
+WORD_BITS = 29
+INTEGER = re.compile(r"^[-+]?[0-9]+$")
 
 
 class SpectrumError(Exception):
@@ -73,6 +81,67 @@ def read_bits(path):
     return np.array(bits)
 
 
+def read_words(path, decimation=DECIMATION):
+    """Densities (word / R^3) of a word record, one `word word_range word_ok` a line.
+
+    The flagged words at the start (word_ok = 0, three after a reset) are left out. A record
+    with a flagged word after the start, or with words at both gains, is refused, because its
+    words don't come from one steady conversion. Returns the densities, the count of flagged
+    words left out and the gain (1 or 4)."""
+    try:
+        with open(path, encoding="ascii", errors="strict") as fh:
+            lines = fh.read().splitlines()
+    except FileNotFoundError:
+        raise SpectrumError(f"{path}: no such file")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SpectrumError(f"{path}: can't be read: {exc}")
+    cube = decimation ** 3
+    low, high = -2 ** (WORD_BITS - 1), 2 ** (WORD_BITS - 1) - 1
+
+    # Check every line
+    words, ranges, flags, numbers = [], [], [], []
+    for num, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise SpectrumError(f"{path}:{num}: {len(fields)} fields, not 'word word_range word_ok'")
+        if not all(INTEGER.match(field) for field in fields):
+            raise SpectrumError(f"{path}:{num}: not a number: {line.strip()!r}")
+        word, gain_bit, ok = (int(field) for field in fields)
+        if not low <= word <= high:
+            raise SpectrumError(f"{path}:{num}: word {word} does not fit {WORD_BITS} bits")
+        if abs(word) > cube:
+            raise SpectrumError(f"{path}:{num}: word {word} is beyond R^3 = {cube}, so it is not a "
+                                f"word at R = {decimation}")
+        if gain_bit not in (0, 1) or ok not in (0, 1):
+            raise SpectrumError(f"{path}:{num}: word_range and word_ok must be 0 or 1, not "
+                                f"{gain_bit} and {ok}")
+        words.append(word)
+        ranges.append(gain_bit)
+        flags.append(ok)
+        numbers.append(num)
+    if not words:
+        raise SpectrumError(f"{path}: empty, no words")
+
+    # Refuse a record at both gains
+    changes = [k for k in range(1, len(ranges)) if ranges[k] != ranges[0]]
+    if changes:
+        raise SpectrumError(f"{path}:{numbers[changes[0]]}: word_range changes from {ranges[0]} to "
+                            f"{ranges[changes[0]]}: a record must hold words at one gain")
+
+    # Leave out the flagged words at the start, and refuse one later
+    flagged = next((k for k, ok in enumerate(flags) if ok), None)
+    if flagged is None:
+        raise SpectrumError(f"{path}: every word is flagged (word_ok = 0)")
+    late = [k for k in range(flagged, len(flags)) if not flags[k]]
+    if late:
+        raise SpectrumError(f"{path}:{numbers[late[0]]}: a flagged word (word_ok = 0) after the start; "
+                            f"the record holds a reset, a gain change or a rate change")
+    densities = np.array(words[flagged:], dtype=float) / cube
+    return densities, flagged, 4 if ranges[0] else 1
+
+
 def window(n):
     """Periodic 7-term Blackman-Harris window of n points."""
     phase = 2.0 * np.pi * np.arange(n) / n
@@ -90,7 +159,7 @@ def power_per_bin(x):
     return spectrum
 
 
-def band_bins(n, fs, band):
+def band_bins(n, fs, band, unit="bits"):
     """Last bin inside the band, checked to leave room for DC and a tone."""
     last = int(math.floor(band * n / fs))
     if last >= n // 2:
@@ -98,12 +167,12 @@ def band_bins(n, fs, band):
     least = 4 * LOBE + 2
     if last < least:
         need = int(math.ceil(least * fs / band))
-        raise SpectrumError(f"{n} bits put {last} bins in a {band:g} Hz band at {fs:g} Hz; "
-                            f"a tone apart from DC needs {least}, so at least {need} bits")
+        raise SpectrumError(f"{n} {unit} put {last} bins in a {band:g} Hz band at {fs:g} Hz; "
+                            f"a tone apart from DC needs {least}, so at least {need} {unit}")
     return last
 
 
-def measure(x, fs=FS, band=BAND):
+def measure(x, fs=FS, band=BAND, unit="bits"):
     """Figures of one record x of +-1 (or any real samples, full scale +-1)."""
     x = np.asarray(x, dtype=float)
     n = len(x)
@@ -111,7 +180,7 @@ def measure(x, fs=FS, band=BAND):
     # Refuse a record with no tone, such as one of all ones
     if n and np.ptp(x) == 0.0:
         raise SpectrumError(f"every sample is {x[0]:+g}: a constant record holds no tone")
-    last = band_bins(n, fs, band)
+    last = band_bins(n, fs, band, unit)
     power = power_per_bin(x)
 
     # Find the fundamental away from DC
@@ -119,7 +188,7 @@ def measure(x, fs=FS, band=BAND):
     peak = LOBE + 1 + int(np.argmax(search))
     if peak - LOBE <= LOBE:
         raise SpectrumError(f"the largest in-band tone, at {peak * fs / n:g} Hz, lies within the "
-                            f"lobe of DC; record more bits")
+                            f"lobe of DC; record more {unit}")
     lobe = np.arange(peak - LOBE, peak + LOBE + 1)
     lobe = lobe[lobe < len(power)]
 
@@ -157,8 +226,13 @@ def print_figures(figures):
 def main(argv=None):
     ap = argparse.ArgumentParser(
         description="SNDR of a bitstream in a band, from a file with one bit a line (0/1 or -1/+1, "
-                    "with 1 as +1). With --rise, the rise of the in-band noise floor of OTHER over CLEAN.")
+                    "with 1 as +1), or of the decimator's words with --words. With --rise, the rise "
+                    "of the in-band noise floor of OTHER over CLEAN.")
     ap.add_argument("file", nargs="?", help="bitstream file")
+    ap.add_argument("--words", metavar="FILE",
+                    help="word record, one 'word word_range word_ok' a line; density = word / R^3")
+    ap.add_argument("--decimation", type=int, choices=DECIMATIONS,
+                    help=f"R of the words (default {DECIMATION}); the words come at the bit rate over R")
     ap.add_argument("--rise", nargs=2, metavar=("CLEAN", "OTHER"),
                     help="two bitstream files; prints ripple_rise_db, OTHER's floor over CLEAN's")
     ap.add_argument("--fs", type=float, default=FS, help=f"bit rate in Hz (default {FS:g})")
@@ -166,8 +240,11 @@ def main(argv=None):
     args = ap.parse_args(argv)
 
     # Check the arguments
-    if (args.file is None) == (args.rise is None):
-        say("give either one FILE or --rise CLEAN OTHER")
+    if sum(given is not None for given in (args.file, args.words, args.rise)) != 1:
+        say("give either one FILE, --words FILE or --rise CLEAN OTHER")
+        return 2
+    if args.decimation is not None and args.words is None:
+        say("--decimation goes with --words")
         return 2
     if not (math.isfinite(args.fs) and args.fs > 0):
         say(f"--fs must be a positive rate in Hz, not {args.fs}")
@@ -184,6 +261,18 @@ def main(argv=None):
             figures = measure(bits, args.fs, args.band)
             say(f"fundamental at {figures['signal_hz']:.2f} Hz")
             print_figures(figures)
+            return 0
+
+        # Measure the words at their own rate
+        if args.words is not None:
+            decimation = args.decimation or DECIMATION
+            rate = args.fs / decimation
+            densities, flagged, gain = read_words(args.words, decimation)
+            say(f"{args.words}: {len(densities)} words at gain {gain} after {flagged} flagged, "
+                f"R = {decimation}, band {args.band:g} Hz at {rate:g} S/s")
+            figures = measure(densities, rate, args.band, "words")
+            say(f"fundamental at {figures['signal_hz']:.2f} Hz")
+            print_figures({**figures, "flagged_words": flagged, "gain": gain})
             return 0
 
         # Compare two floors, of records of one length so that their bins are alike
