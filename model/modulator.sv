@@ -41,7 +41,9 @@ module modulator_model (
             $fatal(1, "modulator_model: +gain must be 1 or 4, not %0g", gain);
         range_in = (gain == 4.0);
         flag = 0;
-        if ($value$plusargs("auto=%d", flag)) auto_range = (flag != 0);
+        if ($value$plusargs("auto=%d", flag) && flag != 0 && flag != 1)
+            $fatal(1, "modulator_model: +auto must be 0 or 1, not %0d", flag);
+        auto_range = flag[0];
         frames = 1;
         if ($value$plusargs("dwell=%d", frames) && (frames < 1 || frames > 4))
             $fatal(1, "modulator_model: +dwell must be 1 to 4 frames, not %0d", frames);

@@ -10,8 +10,9 @@ module model_run;
     logic [28:0] word;
     logic word_valid, word_range, word_ok;
     // verilator lint_off UNUSEDSIGNAL
-    logic cmp, clk_cmp, fb, fb_n, chop, rst_int, range_out;
+    logic cmp, clk_cmp, fb, fb_n, chop;
     // verilator lint_on UNUSEDSIGNAL
+    logic rst_int, range_out;
 
     modulator_model dut (
         .clk20(clk20), .rst_n(rst_n),
@@ -33,6 +34,7 @@ module model_run;
     string words_path;
     real   v1_start = 0.0;
     real   v2_start = 0.0;
+    bit    released = 1'b0;
 
     // Open the bitstream file and release the reset at 1012.5 ns, between two clk20 edges (the
     // transistor benches release it mid-way between edges too), so no edge shares its instant
@@ -49,6 +51,7 @@ module model_run;
             if (words_fd == 0) $fatal(1, "model_run: can't write %s", words_path);
         end
         #1012.5 rst_n = 1'b1;
+        released = 1'b1;
     end
 
     // Stop a run that gives no strobes
@@ -64,6 +67,32 @@ module model_run;
         if (word_valid && words_fd != 0 && written < periods) begin
             $fdisplay(words_fd, "%0d %0d %0d", $signed(word), word_range, word_ok);
             words++;
+        end
+    end
+
+    // Report each change of the gain in force by its period (period N takes the N-th bit), and
+    // the period whose bit is the first to see a change of X and Y. range_out changes at tick 1
+    // and bs_strobe counts that period's bit only after the tick-2 edge, so at that edge written
+    // still counts the bits before it.
+    logic range_seen = 1'b0;
+    bit   moved = 1'b0;
+    always @(posedge clk20) begin
+        if (released && written < periods) begin
+            if (range_out !== range_seen) begin
+                range_seen = range_out;
+                if (rst_int && range_out)
+                    $display("model_run: gain four in the reset periods");
+                else if (rst_int)
+                    $display("model_run: gain one in the reset periods");
+                else if (range_out)
+                    $display("model_run: gain four at period %0d", written + 1);
+                else
+                    $display("model_run: gain one at period %0d", written + 1);
+            end
+            if (!moved && dut.change_ns >= 0.0 && $realtime >= dut.change_ns) begin
+                moved = 1'b1;
+                $display("model_run: X and Y start to change at period %0d", written + 1);
+            end
         end
     end
 

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = Path(os.environ.get("MODEL_RUN", ROOT / "build" / "model" / "model_run"))
 TYPICAL = ROOT / "model" / "params" / "typical.params"
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
-SOURCES = [ROOT / "rtl" / "seq.sv"] + [ROOT / "model" / name for name in ("loop.sv", "modulator.sv", "run.sv")]
+SOURCES = ([ROOT / "rtl" / name for name in ("seq.sv", "autorange.sv", "decim.sv", "ratio_logic.sv")]
+           + [ROOT / "model" / name for name in ("loop.sv", "modulator.sv", "run.sv")])
 sys.path.insert(0, str(ROOT / "tools"))
 import model_deadband  # noqa: E402
 
@@ -240,6 +241,65 @@ def test_stimulus_faults_fail(tmp_path, args):
     assert "modulator_model:" in output
 
 
+# ---- Automatic range and the words ---------------------------------------------------------
+
+@pytest.mark.parametrize("args, word", [
+    (["+dwell=0"], "+dwell"), (["+dwell=5"], "+dwell"), (["+rate=2"], "+rate"), (["+auto=2"], "+auto"),
+    (["+change_us=100"], "together"), (["+change_us=100", "+x_end_mv=300"], "together"),
+    (["+x_end_mv=300", "+y_end_mv=150"], "together"),
+    (["+change_us=100", "+x_end_mv=300", "+y_end_mv=150", "+ramp_us=-5"], "+ramp_us"),
+    (["+ramp_us=10"], "+ramp_us")])
+def test_logic_plusargs_refuse_bad_values(tmp_path, args, word):
+    _, output, code = run_model(tmp_path, f"+params={TYPICAL}", "+x_mv=240", "+y_mv=210", *args, "+periods=16",
+                                check=False)
+    said = [line for line in output.splitlines() if "modulator_model:" in line]
+    print(f"{' '.join(args)}: exit {code}, {said[-1].strip() if said else 'no message'}")
+    assert code != 0
+    assert said and word in said[-1]
+
+
+def gain_changes(stdout):
+    """The model's gain changes as (gain, period) and the period that first sees the step."""
+    changes = [("four" if gain == "four" else "one", int(period))
+               for gain, period in re.findall(r"model_run: gain (four|one) at period (\d+)", stdout)]
+    step = re.search(r"model_run: X and Y start to change at period (\d+)", stdout)
+    return changes, int(step.group(1)) if step else None
+
+
+def read_words(path):
+    rows = [tuple(int(field) for field in line.split()) for line in path.read_text().splitlines()]
+    assert rows and all(len(row) == 3 for row in rows), path
+    return rows
+
+
+@pytest.mark.parametrize("dwell", [1, 4])
+def test_auto_range_rises_then_drops_after_a_step(tmp_path, dwell):
+    """From reset at X = 240, Y = 210 mV (4/15 at gain four) the gain rises after dwell quiet frames
+    of 64 bits; X = 300, Y = 150 mV is 4/3 of gain four's full scale, and the gain drops on the
+    sliding sum. Each word's word_range is the gain at its last bit, and a change flags three words."""
+    periods = 64 * dwell + 400
+    change_us = round((64 * dwell + 150) * 0.8, 1)
+    words = tmp_path / "words.txt"
+    _, stdout = run_model(tmp_path, f"+params={TYPICAL}", "+auto=1", f"+dwell={dwell}", "+x_mv=240", "+y_mv=210",
+                          f"+change_us={change_us}", "+x_end_mv=300", "+y_end_mv=150", f"+words={words}",
+                          f"+periods={periods}")
+    changes, step = gain_changes(stdout)
+    print(f"dwell {dwell}: changes {changes}, the step first seen at period {step}")
+    assert [gain for gain, _ in changes] == ["four", "one"]
+    rise, drop = changes[0][1], changes[1][1]
+    assert 64 * dwell < rise <= 64 * dwell + 8
+    assert step is not None and rise < step < drop <= step + 64
+
+    # Check each word's gain and flag against the changes
+    rows = read_words(words)
+    assert len(rows) == periods // 125
+    for k, (_, word_range, word_ok) in enumerate(rows, 1):
+        last = 125 * k
+        assert word_range == int(rise <= last < drop), (k, rows[k - 1])
+        flagged = k <= 3 or any(0 <= last - period < 3 * 125 for _, period in changes)
+        assert word_ok == int(not flagged), (k, rows[k - 1])
+
+
 # ---- Icarus ------------------------------------------------------------------------------
 
 def test_icarus_gives_the_same_bits(tmp_path):
@@ -260,6 +320,21 @@ def test_icarus_gives_the_same_bits(tmp_path):
     icarus = np.array(model_deadband.read_bits(icarus_bits))
     print(f"Icarus and Verilator agree in {np.sum(icarus == verilator_bits)} of {len(icarus)} bits")
     assert np.array_equal(icarus, verilator_bits)
+
+    # Compare the words and the gain changes of a short run with automatic range
+    args = [f"+params={TYPICAL}", "+auto=1", "+x_mv=240", "+y_mv=210", "+change_us=120", "+x_end_mv=300",
+            "+y_end_mv=150", "+periods=400"]
+    found = {}
+    for name, command in (("icarus", ["vvp", "-n", str(image)]), ("verilator", [str(MODEL)])):
+        words = tmp_path / f"{name}_words.txt"
+        run = command + [f"+bits={tmp_path / (name + '_auto.txt')}", f"+words={words}", *args]
+        print("running:", " ".join(run), flush=True)
+        result = subprocess.run(run, capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[name] = read_words(words), gain_changes(result.stdout)
+    print(f"Icarus: {found['icarus'][1]}; Verilator: {found['verilator'][1]}")
+    assert found["icarus"] == found["verilator"]
+    assert len(found["icarus"][1][0]) == 2
 
 
 # ---- The sweep's reading -----------------------------------------------------------------
