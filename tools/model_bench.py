@@ -364,19 +364,24 @@ def main():
         write_params(params_file, params, corner, netlist_kind(netlist))
         say(f"parameters in {params_file}")
 
-        # Run the model without and with the ripple
+        # Run the model without and with the ripple; the run without also writes its words at R = 125
         sine = ["+sine_dbfs=-6", "+sine_hz=353.1"]
-        run_model(binary, params_file, work / "bits_clean.txt", periods, sine)
+        words = ["+rate=0", f"+words={work / 'words_clean.txt'}"]
+        run_model(binary, params_file, work / "bits_clean.txt", periods, sine + words)
         run_model(binary, params_file, work / "bits_ripple.txt", periods, sine + ["+ripple_mv=10"])
         clean = spectrum(str(work / "bits_clean.txt"))
         rise = spectrum("--rise", str(work / "bits_clean.txt"), str(work / "bits_ripple.txt"))
+        decimated = spectrum("--words", str(work / "words_clean.txt"), "--decimation", "125")
         (sndr,) = need(clean, ["sndr_db"], "spectrum.py")
         (ripple,) = need(rise, ["ripple_rise_db"], "spectrum.py --rise")
+        (decim_sndr, kept, flagged) = need(decimated, ["sndr_db", "samples", "flagged_words"], "spectrum.py --words")
+        say(f"words: {kept:.0f} read at R = 125 after {flagged:.0f} flagged")
     except BenchError as error:
         say(str(error))
         return 1
     print(f"sndr_db={sndr:.2f}")
     print(f"ripple_rise_db={ripple:.2f}")
+    print(f"decim_sndr_db={decim_sndr:.2f}")
     return 0
 
 
