@@ -28,13 +28,14 @@ module modulator_model (
     real         y_end = 0.0;
     real         change_ns = -1.0;
     real         ramp_ns = 0.0;
+    real         return_ns = -1.0;
     logic [31:0] seed = 32'd1;
 
     // Read the stimulus
     initial begin
-        real gain, x_mv, y_mv, dbfs, ripple_mv, x_end_mv, y_end_mv, change_us, ramp_us;
+        real gain, x_mv, y_mv, dbfs, ripple_mv, x_end_mv, y_end_mv, change_us, ramp_us, return_us;
         int  flag, number, frames;
-        bit  dc, sine, change;
+        bit  dc, sine, change, back;
 
         gain = 1.0;
         if ($value$plusargs("gain=%f", gain) && gain != 1.0 && gain != 4.0)
@@ -71,7 +72,7 @@ module modulator_model (
         end
         if (!(x_dc + y_dc > 0.0)) $fatal(1, "modulator_model: X + Y must be positive");
 
-        // Read a later change of X and Y: a step, or a ramp of ramp_us
+        // Read a later change of X and Y: a step, or a ramp of ramp_us, and the way back to the start
         change = $value$plusargs("change_us=%f", change_us);
         if ($value$plusargs("x_end_mv=%f", x_end_mv) != change || $value$plusargs("y_end_mv=%f", y_end_mv) != change)
             $fatal(1, "modulator_model: give +change_us, +x_end_mv and +y_end_mv together");
@@ -80,6 +81,9 @@ module modulator_model (
         ramp_us = 0.0;
         if ($value$plusargs("ramp_us=%f", ramp_us) && (!change || ramp_us < 0.0))
             $fatal(1, "modulator_model: +ramp_us needs +change_us and must not be negative");
+        back = $value$plusargs("return_us=%f", return_us);
+        if (back && (!change || return_us < change_us + ramp_us))
+            $fatal(1, "modulator_model: +return_us needs +change_us and must not come before the change ends");
         if (change) begin
             if (!(x_end_mv + y_end_mv > 0.0)) $fatal(1, "modulator_model: X + Y must be positive");
             x_start = x_dc;
@@ -90,6 +94,11 @@ module modulator_model (
             ramp_ns = ramp_us * 1e3;
             $display("modulator_model: X and Y move to %0.4f and %0.4f mV at %0g us over %0g us",
                      x_end_mv, y_end_mv, change_us, ramp_us);
+        end
+        if (back) begin
+            return_ns = return_us * 1e3;
+            $display("modulator_model: X and Y move back to %0.4f and %0.4f mV at %0g us over %0g us",
+                     x_mv, y_mv, return_us, ramp_us);
         end
 
         ripple_mv = 0.0;
@@ -113,6 +122,10 @@ module modulator_model (
         if (change_ns >= 0.0 && $realtime >= change_ns) begin
             part = (ramp_ns > 0.0) ? ($realtime - change_ns) / ramp_ns : 1.0;
             if (part > 1.0) part = 1.0;
+            if (return_ns >= 0.0 && $realtime >= return_ns) begin
+                part = (ramp_ns > 0.0) ? 1.0 - ($realtime - return_ns) / ramp_ns : 0.0;
+                if (part < 0.0) part = 0.0;
+            end
             x_dc = x_start + (x_end - x_start) * part;
             y_dc = y_start + (y_end - y_start) * part;
         end

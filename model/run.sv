@@ -71,11 +71,12 @@ module model_run;
     end
 
     // Report each change of the gain in force by its period (period N takes the N-th bit), and
-    // the period whose bit is the first to see a change of X and Y. range_out changes at tick 1
-    // and bs_strobe counts that period's bit only after the tick-2 edge, so at that edge written
-    // still counts the bits before it.
+    // the periods whose bits are the first to see a change of X and Y and its way back.
+    // range_out changes at tick 1 and bs_strobe counts that period's bit only after the tick-2
+    // edge, so at that edge written still counts the bits before it.
     logic range_seen = 1'b0;
     bit   moved = 1'b0;
+    bit   returned = 1'b0;
     always @(posedge clk20) begin
         if (released && written < periods) begin
             if (range_out !== range_seen) begin
@@ -92,6 +93,10 @@ module model_run;
             if (!moved && dut.change_ns >= 0.0 && $realtime >= dut.change_ns) begin
                 moved = 1'b1;
                 $display("model_run: X and Y start to change at period %0d", written + 1);
+            end
+            if (!returned && dut.return_ns >= 0.0 && $realtime >= dut.return_ns) begin
+                returned = 1'b1;
+                $display("model_run: X and Y start back at period %0d", written + 1);
             end
         end
     end

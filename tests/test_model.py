@@ -248,7 +248,8 @@ def test_stimulus_faults_fail(tmp_path, args):
     (["+change_us=100"], "together"), (["+change_us=100", "+x_end_mv=300"], "together"),
     (["+x_end_mv=300", "+y_end_mv=150"], "together"),
     (["+change_us=100", "+x_end_mv=300", "+y_end_mv=150", "+ramp_us=-5"], "+ramp_us"),
-    (["+ramp_us=10"], "+ramp_us")])
+    (["+ramp_us=10"], "+ramp_us"), (["+return_us=50"], "+return_us"),
+    (["+change_us=100", "+x_end_mv=300", "+y_end_mv=150", "+ramp_us=50", "+return_us=120"], "+return_us")])
 def test_logic_plusargs_refuse_bad_values(tmp_path, args, word):
     _, output, code = run_model(tmp_path, f"+params={TYPICAL}", "+x_mv=240", "+y_mv=210", *args, "+periods=16",
                                 check=False)
@@ -298,6 +299,20 @@ def test_auto_range_rises_then_drops_after_a_step(tmp_path, dwell):
         assert word_range == int(rise <= last < drop), (k, rows[k - 1])
         flagged = k <= 3 or any(0 <= last - period < 3 * 125 for _, period in changes)
         assert word_ok == int(not flagged), (k, rows[k - 1])
+
+
+def test_auto_range_rises_again_on_the_way_back(tmp_path):
+    """The step to 4/3 of full scale and back to 4/15: the gain drops, and rises again at the end
+    of the first quiet frame, within two frames; the way back starts in the period of +return_us."""
+    _, stdout = run_model(tmp_path, f"+params={TYPICAL}", "+auto=1", "+x_mv=240", "+y_mv=210", "+change_us=120",
+                          "+x_end_mv=300", "+y_end_mv=150", "+return_us=240", "+periods=600")
+    changes, step = gain_changes(stdout)
+    back = re.search(r"model_run: X and Y start back at period (\d+)", stdout)
+    print(f"changes {changes}, step at period {step}, back at {back.group(1) if back else None}")
+    assert back and abs(int(back.group(1)) - (240 - 4.375) / 0.8 - 1.5) <= 1
+    assert [gain for gain, _ in changes] == ["four", "one", "four"]
+    assert changes[1][1] <= step + 64
+    assert int(back.group(1)) < changes[2][1] <= int(back.group(1)) + 2 * 64 + 8
 
 
 # ---- Icarus ------------------------------------------------------------------------------
