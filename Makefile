@@ -233,8 +233,9 @@ model_deadband: build/model/model_run
 	$(PYTHON) tools/model_deadband.py --params $(PARAMS)
 
 # Long records on the model, outside CI: the model bench's parameters at three corners, then
-# density against input, SNDR against level, the two-tap feedback, the budget, the seeds and the
-# worst mismatch sample of fbsw_edge at tt (docs/model-records.md)
+# density against input, SNDR of the bits and the words against level, the two-tap feedback, the
+# budget, the seeds, the worst mismatch sample of fbsw_edge at tt, and automatic range on ramps
+# and steps (docs/model-records.md)
 RECORDS_SIM := build/records/sim/spec/model
 # Name the tree that the records come from, as it stood when make started; the records themselves
 # rewrite files under docs/, so those do not count as changes.
@@ -249,7 +250,8 @@ model_records: all
 	$(PYTHON) tools/model_records.py --work build/records \
 	  --edge-samples build/records/edge/spec/fbsw_edge_sample --edge-count 20 \
 	  --params tt=$(RECORDS_SIM)/tt/model.params ss_cold=$(RECORDS_SIM)/ss_cold/model.params \
-	  ff_hot=$(RECORDS_SIM)/ff_hot/model.params --out docs/model-records.md
+	  ff_hot=$(RECORDS_SIM)/ff_hot/model.params --out docs/model-records.md \
+	  --run "make model_records at $(RUN_COMMIT)"
 
 # The datasheet's plots: the records above, OTA1's loop gain at three corners, the model's spectrum
 datasheet: model_records

@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,13 +20,36 @@ FULL_SCALE_MV = 450.0
 DENSITY_BAR = 0.01
 GAIN4_DBFS = -6 - 20 * math.log10(4)          # -6 dBFS of gain four's full scale, on gain one's
 SNDR_ROW_DB = 84.0
+# words at 10 kS/s, the 1 kHz band's rate
+DECIMATION = 125
+# the model's first bit is taken at 4.375 us, one a period after it
+FIRST_BIT_US = 4.375
+PERIOD_US = 0.8
+# automatic range: X - Y swept to 4/3 of gain four's full scale (X + Y = 450 mV) and back
+BEYOND_MV = 150.0
+RAMP_US = 20000.0
+HOLD_US = 2400.0
+# after the rise from reset at every dwell (at most 4 frames)
+RAMP_START = 400
+PHASES = range(0, 64, 8)
+# a ramp record's gain changes: the rise after reset, the drop on the way out, the rise on the way back
+RAMP_CHANGES = ["four", "one", "four"]
 
 
 def say(message):
     print(f"records: {message}", file=sys.stderr, flush=True)
 
 
+def child_cpu():
+    """CPU seconds, user and system, of every model run waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 EDGE = re.compile(r"^e = ([0-9.eE+-]+)\s*$", re.MULTILINE)
+GAIN = re.compile(r"^model_run: gain (four|one) at period (\d+)$", re.MULTILINE)
+STEP = re.compile(r"^model_run: X and Y start to change at period (\d+)$", re.MULTILINE)
+BACK = re.compile(r"^model_run: X and Y start back at period (\d+)$", re.MULTILINE)
 PEAKS = re.compile(r"\|v1\| up to ([0-9.eE+-]+) V and \|v2\| up to ([0-9.eE+-]+) V after them")
 # terms that the budget removes one at a time: name, then the parameters set and to what
 # ("e_edge" means the corner's own e_edge, which leaves no chop charge that follows the current)
@@ -39,13 +63,16 @@ BUDGET = [
 ]
 
 
-def run_model(binary, params, bits, periods, args, seed=1):
-    """Run the model; return the peaks of |v1| and |v2| after the first 1024 periods."""
+def run_model(binary, params, bits, periods, args, seed=1, output=False):
+    """Run the model; return the peaks of |v1| and |v2| after the first 1024 periods, or with
+    output its printed lines."""
     command = [str(binary), f"+params={params}", f"+bits={bits}", f"+periods={periods}",
                f"+seed={seed}", *args]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} exited {result.returncode}:\n{result.stdout[-1000:]}")
+    if output:
+        return result.stdout
     match = PEAKS.search(result.stdout)
     if not match:
         raise RuntimeError(f"{' '.join(command)}: no line with the peaks of v1 and v2")
@@ -125,10 +152,13 @@ def sndr_levels(binary, corners, work, periods, jobs):
     def one(task):
         corner, params, level = task
         bits = work / f"sndr_{corner}_{-level}.txt"
+        words = work / f"sndr_{corner}_{-level}_words.txt"
         run_model(binary, params, bits, periods,
-                  ["+gain=1", f"+sine_dbfs={level}", "+sine_hz=353.1"])
+                  ["+gain=1", f"+sine_dbfs={level}", "+sine_hz=353.1", "+rate=0", f"+words={words}"])
         figures = spectrum.measure(spectrum.read_bits(str(bits)))
-        return corner, level, figures["sndr_db"]
+        densities, _, _ = spectrum.read_words(str(words), DECIMATION)
+        decimated = spectrum.measure(densities, spectrum.FS / DECIMATION, spectrum.BAND, "words")
+        return corner, level, figures["sndr_db"], decimated["sndr_db"]
 
     say(f"SNDR against level: {len(tasks)} records of {periods} periods")
     with ThreadPoolExecutor(jobs) as pool:
@@ -184,6 +214,111 @@ def budget(binary, corners, work, periods, jobs):
         return corner, name, spectrum.measure(spectrum.read_bits(str(bits)))["sndr_db"]
 
     say(f"budget: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, tasks))
+
+
+def period_us(period):
+    """Time of a period's middle, so that a change there is first seen by the next period's bit."""
+    return FIRST_BIT_US + PERIOD_US * (period - 1.5)
+
+
+def expected_words(changes, periods):
+    """Each word's gain and flag from the gain changes: word k ends with bit k R, takes the gain
+    in force then, and is flagged when it is one of the first three or ends within 3 R bits of a
+    change."""
+    rows = []
+    for k in range(1, periods // DECIMATION + 1):
+        last = k * DECIMATION
+        gain = 0
+        for direction, period in changes:
+            if period <= last:
+                gain = int(direction == "four")
+        flagged = k <= 3 or any(0 <= last - period < 3 * DECIMATION for _, period in changes)
+        rows.append((gain, int(not flagged)))
+    return rows
+
+
+def run_auto(binary, params, work, name, periods, args):
+    """One run with automatic range: its gain changes, the periods that first see the step and
+    the way back, and its flagged words checked against the changes."""
+    bits = work / f"{name}.txt"
+    words = work / f"{name}_words.txt"
+    stdout = run_model(binary, params, bits, periods, ["+auto=1", "+rate=0", f"+words={words}", *args],
+                       output=True)
+    changes = [(direction, int(period)) for direction, period in GAIN.findall(stdout)]
+    step = STEP.search(stdout)
+    back = BACK.search(stdout)
+    rows = []
+    for number, line in enumerate(words.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3:
+            raise RuntimeError(f"{words}:{number}: not 'word word_range word_ok'")
+        rows.append((int(fields[1]), int(fields[2])))
+    flagged = sum(1 for _, ok in rows if not ok)
+    as_asked = rows == expected_words(changes, periods)
+    return {"changes": changes, "step": int(step.group(1)) if step else None,
+            "back": int(back.group(1)) if back else None, "flagged": flagged, "as_asked": as_asked}
+
+
+def ratio_at(period, start, back, sign):
+    """(X - Y)/(X + Y) of a ramp record at a period."""
+    t = period_us(period + 0.5)
+    part = min(max((t - start) / RAMP_US, 0.0), 1.0)
+    if t >= back:
+        part = max(1.0 - (t - back) / RAMP_US, 0.0)
+    return sign * part * BEYOND_MV / FULL_SCALE_MV
+
+
+def autorange_ramps(binary, corners, work, jobs):
+    """X - Y from 0 to 4/3 of gain four's full scale, both signs, and back, slowly."""
+    start = period_us(RAMP_START)
+    back = start + RAMP_US + HOLD_US
+    periods = int((back + RAMP_US + HOLD_US - FIRST_BIT_US) / PERIOD_US)
+    tasks = [(corner, params, sign, dwell) for corner, params in corners.items()
+             for sign in (1, -1) for dwell in (1, 4)]
+
+    def one(task):
+        corner, params, sign, dwell = task
+        half = FULL_SCALE_MV / 2
+        x_end, y_end = half + sign * BEYOND_MV / 2, half - sign * BEYOND_MV / 2
+        found = run_auto(binary, params, work, f"ramp_{corner}_{'p' if sign > 0 else 'n'}_{dwell}", periods,
+                         [f"+dwell={dwell}", f"+x_mv={half}", f"+y_mv={half}", f"+change_us={start:.4f}",
+                          f"+x_end_mv={x_end}", f"+y_end_mv={y_end}", f"+ramp_us={RAMP_US:g}",
+                          f"+return_us={back:.4f}"])
+        ratios = [ratio_at(period, start, back, sign) for _, period in found["changes"]]
+        return corner, sign, dwell, found, ratios
+
+    say(f"automatic range, ramps: {len(tasks)} records of {periods} periods")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, tasks)), periods
+
+
+def autorange_steps(binary, corners, work, jobs):
+    """Steps between 4/15 and 4/3 of gain four's full scale at each phase of a 64-bit frame.
+
+    Up: from reset at 4/15 the gain rises at period 65, and the step to 4/3 comes k periods into
+    the third frame after it. Down: from reset at 4/3 (gain one, frames from bit 1), the step to
+    4/15 comes k periods into the fourth frame."""
+    periods = 600
+    tasks = [(corner, params, direction, sign, k) for corner, params in corners.items()
+             for direction in ("up", "down") for sign in (1, -1) for k in PHASES]
+
+    def one(task):
+        corner, params, direction, sign, k = task
+        low = (FULL_SCALE_MV / 2 + sign * 15, FULL_SCALE_MV / 2 - sign * 15)
+        high = (FULL_SCALE_MV / 2 + sign * 75, FULL_SCALE_MV / 2 - sign * 75)
+        start, end = (low, high) if direction == "up" else (high, low)
+        step = 65 + 128 + k if direction == "up" else 1 + 192 + k
+        found = run_auto(binary, params, work, f"step_{corner}_{direction}_{'p' if sign > 0 else 'n'}_{k}",
+                         periods, ["+dwell=1", f"+x_mv={start[0]}", f"+y_mv={start[1]}",
+                                   f"+change_us={period_us(step):.4f}", f"+x_end_mv={end[0]}",
+                                   f"+y_end_mv={end[1]}"])
+        if found["step"] != step:
+            raise RuntimeError(f"{corner} {direction} {k}: the step came at period {found['step']}, not {step}")
+        return corner, direction, sign, k, found
+
+    say(f"automatic range, steps: {len(tasks)} records of {periods} periods")
     with ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(one, tasks))
 
@@ -259,18 +394,34 @@ def seed_spread(binary, corners, work, periods, jobs):
         return list(pool.map(one, tasks))
 
 
-def write_tables(out, table, lin, sndr, four, taps, terms, seeds, edge, worst, corners, periods_lin, periods_sndr):
+def step_delays(steps, corner, direction, sign):
+    """Periods from the step to the gain change at each phase, and whether every record held
+    exactly the changes that it asks for, with its words flagged as they ask."""
+    delays, held = [], True
+    for c, d, s, k, found in sorted(steps, key=lambda item: item[3]):
+        if (c, d, s) != (corner, direction, sign):
+            continue
+        asked = ["four", "one"] if direction == "up" else ["four"]
+        held = held and [g for g, _ in found["changes"]] == asked and found["as_asked"]
+        delays.append(found["changes"][-1][1] - found["step"] if found["changes"] else None)
+    return delays, held
+
+
+def write_tables(out, table, run, lin, sndr, four, taps, terms, seeds, edge, worst, ramps, steps, corners,
+                 periods_lin, periods_sndr, periods_ramp):
     with open(table, "w", newline="") as fh:
         writer = csv.writer(fh)
         writer.writerow(["kind", "corner", "gain", "x_mv", "y_mv", "ideal", "density", "error", "level_dbfs", "sndr_db"])
         for corner, gain, x, y, ideal, measured in lin:
             writer.writerow(["linearity", corner, gain, x, y, f"{ideal:.6f}", f"{measured:.6f}",
                              f"{measured - ideal:.6f}", "", ""])
-        for corner, level, value in sndr:
+        for corner, level, value, _ in sndr:
             writer.writerow(["sndr", corner, 1, "", "", "", "", "", level, f"{value:.2f}"])
+        for corner, level, _, value in sndr:
+            writer.writerow(["decim_sndr", corner, 1, "", "", "", "", "", level, f"{value:.2f}"])
 
     lines = ["# Long records on the model", "",
-             "Written by `make model_records` (tools/model_records.py) from the real-number model with each",
+             f"Generated by {run} (tools/model_records.py) from the real-number model with each",
              "corner's parameters from the model bench's own block simulations (ota1 extracted). These runs",
              "are outside CI. Parameter files:", ""]
     for corner, params in corners.items():
@@ -284,11 +435,14 @@ def write_tables(out, table, lin, sndr, four, taps, terms, seeds, edge, worst, c
         lines.append(f"| {corner} | {gain} | {x} | {y} | {ideal:.5f} | {measured:.5f} | {error:+.5f} | "
                      f"{'met' if abs(error) <= DENSITY_BAR else 'missed'} |")
     lines += ["", f"## SNDR against level (gain one, 1 kHz band, {periods_sndr} periods a record)", "",
-              "The last column is the in-band noise and distortion referred to X - Y (X + Y = 450 mV):",
-              "the sine's rms X - Y divided by its SNDR.", "",
-              "| corner | level (dBFS) | SNDR (dB) | noise referred to X - Y (uV rms) |", "|---|---|---|---|"]
-    for corner, level, value in sndr:
-        lines.append(f"| {corner} | {level} | {value:.1f} | {noise_uv(level, value):.2f} |")
+              "The bits' SNDR is read from the bitstream at 1.25 MHz. The words' SNDR is read from the same",
+              f"run's sinc3 words at R = {DECIMATION} (10 kS/s, density = word / R^3), the three flagged words",
+              "after the reset left out. The last column is the bits' in-band noise and distortion referred",
+              "to X - Y (X + Y = 450 mV): the sine's rms X - Y divided by its SNDR.", "",
+              "| corner | level (dBFS) | SNDR of the bits (dB) | SNDR of the words (dB) | noise referred to X - Y (uV rms) |",
+              "|---|---|---|---|---|"]
+    for corner, level, value, decimated in sndr:
+        lines.append(f"| {corner} | {level} | {value:.1f} | {decimated:.1f} | {noise_uv(level, value):.2f} |")
     lines += ["", f"## Gain four ({periods_sndr} periods a record)", "",
               f"A sine at -6 dBFS of gain four's full scale ({GAIN4_DBFS:.2f} dBFS of gain one's), X + Y = 450 mV.", "",
               "| corner | SNDR (dB) | noise referred to X - Y (uV rms) |", "|---|---|---|"]
@@ -340,6 +494,44 @@ def write_tables(out, table, lin, sndr, four, taps, terms, seeds, edge, worst, c
         values = [value for c, _, value in sorted(seeds) if c == corner]
         lines.append(f"| {corner} | " + " | ".join(f"{v:.1f}" for v in values)
                      + f" | {min(values):.1f} | {max(values):.1f} |")
+    lines += ["", f"## Automatic range on slow ramps ({periods_ramp} periods a record)", "",
+              "X + Y = 450 mV. From reset at X = Y the gain rises after the dwell's quiet frames. From",
+              f"period {RAMP_START} ({period_us(RAMP_START) / 1000:.3f} ms), X - Y ramps over {RAMP_US / 1000:g} ms "
+              f"to {BEYOND_MV:g} mV of either sign",
+              f"(4/3 of gain four's full scale), holds for {HOLD_US / 1000:g} ms and ramps back to 0 over "
+              f"{RAMP_US / 1000:g} ms.",
+              "Each gain change is given by its period (the period that takes the N-th bit) and the ratio",
+              "(X - Y)/(X + Y) there. The gain drops when the sliding sum of 64 bits reaches |w| >= 56 at",
+              "gain four (ratio 0.219 on the mean) and rises after frames with |w| <= 9 at gain one (ratio",
+              "0.14), each crossing moved a little by the bits' own quantisation. One change is expected at",
+              "each threshold crossing: the rise after reset, the drop on the way out and the rise on the",
+              "way back. The last column says whether every word's word_range and word_ok follow the",
+              "changes (the gain at the word's last bit, and three words flagged after the reset and after",
+              "each change).", "",
+              "| corner | sign of X - Y | dwell (frames) | gain changes (period: gain at ratio) | one a crossing | words flagged | flags and gains as the changes ask |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, sign, dwell, found, ratios in ramps:
+        listed = "; ".join(f"{period}: {gain} at {ratio + 0.0:+.4f}" for (gain, period), ratio in zip(found["changes"], ratios))
+        single = [gain for gain, _ in found["changes"]] == RAMP_CHANGES
+        lines.append(f"| {corner} | {'+' if sign > 0 else '-'} | {dwell} | {listed} | {'yes' if single else 'no'} | "
+                     f"{found['flagged']} | {'yes' if found['as_asked'] else 'no'} |")
+    lines += ["", "## Automatic range after steps at each phase of a frame (dwell 1)", "",
+              "X + Y = 450 mV, steps between 4/15 and 4/3 of gain four's full scale (X - Y = 30 and 150 mV, both",
+              "signs). To 4/3: from reset at 4/15 the gain rises at period 65, and the step is first seen at",
+              "period 193 + k, k periods into the third 64-period frame counted from the rise. At gain four",
+              "the sliding sum decides, so the phase should not matter.",
+              "Back to 4/15: from reset at 4/3 the gain stays one with frames from the first bit, and the step",
+              "is first seen k periods into the fourth frame; the gain rises at the end of the first quiet frame.",
+              "Each row gives the periods from the step to the gain change at k = "
+              + ", ".join(str(k) for k in PHASES) + ".", "",
+              "| corner | step | sign of X - Y | periods to the change | changes and words as asked |", "|---|---|---|---|---|"]
+    for corner in corners:
+        for direction in ("up", "down"):
+            for sign in (1, -1):
+                delays, held = step_delays(steps, corner, direction, sign)
+                lines.append(f"| {corner} | {'to 4/3' if direction == 'up' else 'to 4/15'} | {'+' if sign > 0 else '-'} | "
+                             + ", ".join("none" if d is None else str(d) for d in delays)
+                             + f" | {'yes' if held else 'no'} |")
     out.write_text("\n".join(lines) + "\n")
 
 
@@ -355,6 +547,7 @@ def main(argv=None):
     parser.add_argument("--periods-lin", type=int, default=2 ** 14)
     parser.add_argument("--periods-sndr", type=int, default=2 ** 17)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--run", default="tools/model_records.py", help="the command and commit, for the records' header")
     args = parser.parse_args(argv)
 
     corners = {}
@@ -373,16 +566,30 @@ def main(argv=None):
 
     # Run both sweeps, then write the tables
     lin = linearity(args.binary, corners, work, args.periods_lin, args.jobs)
+    cpu = child_cpu()
     sndr = sndr_levels(args.binary, corners, work, args.periods_sndr, args.jobs)
+    say(f"SNDR against level, bits and words: {child_cpu() - cpu:.1f} CPU-s")
     four = gain_four(args.binary, corners, work, args.periods_sndr, args.jobs)
     taps = two_tap(args.binary, corners, work, args.periods_sndr, args.jobs)
     terms = budget(args.binary, corners, work, args.periods_sndr, args.jobs)
     seeds = seed_spread(args.binary, corners, work, args.periods_sndr, args.jobs)
     edge = edge_mismatch(args.binary, corners, work, args.periods_sndr, args.jobs, worst)
-    write_tables(Path(args.out), work / "model-records.csv", lin, sndr, four, taps, terms, seeds, edge, worst,
-                 corners, args.periods_lin, args.periods_sndr)
+    cpu = child_cpu()
+    ramps, periods_ramp = autorange_ramps(args.binary, corners, work, args.jobs)
+    steps = autorange_steps(args.binary, corners, work, args.jobs)
+    say(f"automatic range: {child_cpu() - cpu:.1f} CPU-s")
+    write_tables(Path(args.out), work / "model-records.csv", args.run, lin, sndr, four, taps, terms, seeds, edge,
+                 worst, ramps, steps, corners, args.periods_lin, args.periods_sndr, periods_ramp)
     missed = sum(1 for _, _, _, _, ideal, measured in lin if abs(measured - ideal) > DENSITY_BAR)
     say(f"{len(lin)} linearity points, {missed} over {DENSITY_BAR}; tables in {args.out}")
+
+    # Name every automatic range record that did not change as it asks
+    odd = [f"ramp {c} sign {s:+d} dwell {d}" for c, s, d, found, _ in ramps
+           if [g for g, _ in found["changes"]] != RAMP_CHANGES or not found["as_asked"]]
+    odd += [f"step {c} {d} sign {s:+d} at phase {k}" for c, d, s, k, found in steps
+            if [g for g, _ in found["changes"]] != (["four", "one"] if d == "up" else ["four"]) or not found["as_asked"]]
+    say(f"automatic range: {len(ramps)} ramps and {len(steps)} steps, {len(odd)} not as asked"
+        + "".join(f"\n  {name}" for name in odd))
     return 0
 
 
