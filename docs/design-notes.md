@@ -604,3 +604,20 @@ ci_time row is gone from signoff/pending.
     offset under mismatch can exceed it (note 54 met the same in fbsw_edge). Neither is mended
     here: both stand as listed misses in the README's schematic column and in
     docs/ota1-chop-mismatch.md.
+
+## Decimator words and automatic range on the model
+
+62. **The model's Icarus comparison stopped compiling** when the logic became one top.
+    tests/test_model.py still gave Icarus rtl/seq.sv alone beside the model, which now
+    instantiates ratio_logic, so test_icarus_gives_the_same_bits failed at 771c9ab with "Unknown
+    module type: ratio_logic". Fix: the test compiles the four RTL files that the Makefile's RTL
+    lists, and it now compares the words and the gain changes of a 400-period run with automatic
+    range as well as the bits (equal in Icarus and Verilator).
+63. **The gain drops later after a step to 4/3 of full scale than the plan's 47 periods.** On
+    the model, from 4/15 at gain four, the gain dropped 50 to 55 periods after the first bit that
+    saw the step, at eight phases of a frame, both signs and every corner (`make model_records` at
+    5bbb854, docs/model-records.md). Cause: the rule as built, not the logic. The window starts near 40.5
+    ones of 64, and the overloaded loop gives only ones, so each period adds a one only where the
+    bit that leaves the window was a zero (37 % of them). Reaching 60 ones takes 19.5 / 0.37 = 53
+    periods, while 47 is 64 − 17, as if w rose by one each period. Not changed here: mod_auto's
+    limit of 64 periods holds, and tests/test_model.py holds the model to it.
