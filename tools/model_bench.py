@@ -16,7 +16,7 @@ CELLS = ("bias", "innet", "fbsw", "ota1", "cint1", "ota2", "rcint2", "comp")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
-# d_cosim's own delay in benches/inc/seq.spice, ahead of the output bridge's edge
+# d_cosim's own delay in benches/inc/logic.spice, ahead of the output bridge's edge
 COSIM_DELAY = 0.3e-9
 # sensor source resistance per pin in the whole-circuit benches
 SOURCE_RESISTANCE = 1e3
