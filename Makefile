@@ -52,6 +52,7 @@ steps.layout_png      := layout
 steps.model           := model
 steps.model_deadband  := model
 steps.seq_bench       :=
+steps.decim_bench     :=
 steps.seq_flow        :=
 
 tools.all             := $(PYTHON)
@@ -66,6 +67,7 @@ tools.model_deadband  := $(PYTHON)
 tools.model_records   := $(SIM_TOOLS) $(PYTHON)
 tools.datasheet       := $(SIM_TOOLS) $(PYTHON)
 tools.seq_bench       := bash iverilog vvp
+tools.decim_bench     := bash iverilog vvp
 tools.seq_flow        := bash make yosys openroad
 tools.crossings       := $(SIM_TOOLS) $(PYTHON) tee
 tools.layout_png      := $(PYTHON_EXE)
@@ -240,7 +242,7 @@ RECORDS_SIM := build/records/sim/spec/model
 # Name the tree that the records come from, as it stood when make started; the records themselves
 # rewrite files under docs/, so those do not count as changes.
 RUN_COMMIT := $(shell git describe --always 2>/dev/null || echo no commit)$(shell git diff --quiet HEAD -- . ':(exclude)docs' 2>/dev/null || echo -dirty)
-.PHONY: model_records datasheet seq_bench seq_flow
+.PHONY: model_records datasheet seq_bench decim_bench seq_flow
 
 model_records: all
 	signoff sim signoff/cascaderatio.toml model --corner tt,ss_cold,ff_hot --out build/records/sim
@@ -259,9 +261,12 @@ datasheet: model_records
 	$(PYTHON) tools/datasheet_plots.py --model $(RECORDS_SIM) --records build/records/model-records.csv \
 	  --loop build/datasheet --out docs --run "make datasheet at $(RUN_COMMIT)"
 
-# ---- Sequencer: its bench around the model, and the stock flow --------------------------------
+# ---- Logic: the sequencer's and the decimator's benches around the model, and the stock flow ---
 seq_bench:
 	bash tools/seq_bench.sh
+
+decim_bench:
+	bash tools/decim_bench.sh
 
 # Run it in build/seq_flow and print route_violations, slack_slow_ns and slack_fast_ns
 seq_flow:
