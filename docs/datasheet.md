@@ -3,10 +3,12 @@
 cascaderatio is a ratiometric, second-order, continuous-time delta-sigma modulator in SKY130. It
 takes two sensor channels X and Y that move in opposite directions between 50 and 400 mV, each
 differential around 0.6 V, and gives a 1.25 MHz bitstream whose mean is g·(X − Y)/(X + Y), with
-g = 1 or 4 set by the range pin. Because X + Y is the reference, a drift of the sensor's
-excitation cancels. The first integrator's OTA is chopped under control of the bitstream, so that
+g = 1 or 4, set by the range_in pin or chosen by the logic itself. Because X + Y is the
+reference, a drift of the sensor's excitation cancels. The first integrator's OTA is chopped under control of the bitstream, so that
 each feedback polarity sees both chop phases equally often, and a SystemVerilog sequencer times
-the loop from a 20 MHz clock. The oversampling ratio is 625 for a 1 kHz band.
+the loop from a 20 MHz clock. The oversampling ratio is 625 for a 1 kHz band. A sinc3 decimator
+turns the bitstream into ratio words at 10 kS/s or 2 kS/s, and an automatic range selection can
+choose the gain from the bits.
 
 ## Pins
 
@@ -14,16 +16,26 @@ the loop from a 20 MHz clock. The oversampling ratio is 625 for a 1 kHz band.
 |---|---|---|
 | Xp, Xn | analog in | channel X, Xp − Xn = X, common mode 0.6 V; each pin sinks or sources X/2 over 50 kΩ (gain one) |
 | Yp, Yn | analog in | channel Y, the same |
-| range | digital in | 0: gain one, 1: gain four |
+| range_in | digital in | the gain while auto_range is 0 (0: gain one, 1: gain four) |
+| auto_range | digital in | 1: the logic chooses the gain from the bits |
+| dwell[1:0] | digital in | quiet frames of 64 periods before the gain rises, less one (0 to 3 for 1 to 4 frames) |
+| rate | digital in | 0: words at 10 kS/s (R = 125), 1: words at 2 kS/s (R = 625) |
 | ibias | current in | 10 µA into the IP from VDD |
 | clk20 | digital in | 20 MHz clock, 50 % duty cycle |
 | rst_n | digital in | asynchronous reset, active low |
 | bs | digital out | bitstream, 1 counts as +1 and 0 as −1 |
 | bs_strobe | digital out | rises once a period when bs is valid (ticks 2 to 9 of 16) |
+| range_out | digital out | the gain in force (it also drives the input network's range switches) |
+| word[28:0] | digital out | decimator output, two's complement, density = word/R³ |
+| word_valid | digital out | high for one clk20 period when a new word is out |
+| word_range | digital out | the gain that the word was taken at |
+| word_ok | digital out | 0 for the 3 words after a reset, a gain change or a rate change |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The sequencer's other outputs (clk_cmp, fb, fb_n, chop, rst_int) and the comparator's cmp are
-internal nets between the sequencer and the analog blocks; docs/interfaces.md lists them.
+internal nets between the logic and the analog blocks; docs/interfaces.md lists them. The static
+pins (range_in, auto_range, dwell, rate) are sampled by clk20 and are meant to be set before rst_n
+is released.
 
 ## Operating conditions
 
@@ -45,10 +57,11 @@ between two edges, because a release on an edge lets the sequencer start one clo
 The sequencer synchronises the release in two flip-flops, so period 0 starts at the third rising
 edge after it. It holds both integrators in reset for periods 0 to 3 and lets them go at tick 1
 of period 4, 3.25 µs after period 0 starts. The first bs_strobe follows 50 ns later. The first
-bit is decided while the integrators are still in reset, and the integrators start from zero, so
-a decimator should discard its first output word. Read bs at each rising edge of bs_strobe.
+bit is decided while the integrators are still in reset, and the integrators start from zero. Read
+bs at each rising edge of bs_strobe, or read the decimator's words, described below.
 
-Choose gain one when |X − Y| can reach more than a quarter of X + Y. Gain four multiplies
+Choose gain one when |X − Y| can reach more than a quarter of X + Y, or set auto_range and let
+the logic choose. Gain four multiplies
 X − Y by four against the same reference and is for small differences: the loop's input must stay
 within about ±0.9 of full scale, so 4·|X − Y| ≤ 0.9·(X + Y). Beyond that the loop saturates, and it
 recovers without a reset once the input is back in range (see the electrical table).
@@ -79,6 +92,63 @@ two continuous-time integrators, and their group delay in band was not measured 
 The clock was simulated at 20 MHz with a 50 % duty cycle only, in every transistor bench and in
 the stock flow's timing. The integrators' scale (R·C against the 800 ns period) is set for that
 frequency.
+
+## Decimator
+
+The decimator is a sinc3 filter (three integrators at the bit rate on ±1 bits, decimation by R,
+three combs) with 29-bit registers in wrap-around arithmetic. Each word is the sinc3-weighted sum
+of the last 3R − 2 bits, so the density is word/R³ and a full-scale input gives ±R³. The rate pin
+chooses R.
+
+| rate | R | word rate | full scale (R³) | droop | group delay | use |
+|---|---|---|---|---|---|---|
+| 0 | 125 | 10 kS/s | 1,953,125 | −0.43 dB at 1 kHz | 186 periods (0.149 ms) | the 1 kHz band |
+| 1 | 625 | 2 kS/s | 244,140,625 | −3.0 dB at 524 Hz, −9.3 dB at 900 Hz | 936 periods (0.749 ms) | a band of about 400 Hz |
+
+At R = 125 the first image band, around 9 kHz, lies 58 dB down. At R = 625 the words come at
+exactly the 1 kHz band's Nyquist rate, so a tone above 1 kHz folds back into the band, and this
+rate serves only a band of about 400 Hz, which the pulse waveform of tonometry lies well inside.
+Take the SNDR in the 1 kHz band at R = 125.
+
+The word that completes at the R-th bit since the last word is written at tick 3 of that period
+(150 ns after tick 0), and word_valid is high from tick 3 to tick 4. word and word_range then hold
+until the next word. word_ok is 0 for the 3 words that follow a reset, a change of range_out or a
+change of rate, because those words hold bits from before the change or from before the reset.
+Discard them. A rate change restarts the count of bits to the next word.
+
+![Sinc3 response at both rates](datasheet_sinc3.png)
+
+The response at both rates, computed from the filter's transfer function.
+
+## Automatic range
+
+With auto_range = 1 the logic chooses the gain from the bits, and after a reset it starts at
+gain one. It counts w, the number of ones minus the number of zeros in 64 bits, so the density is
+about w/64 at the gain in force.
+
+| at | window | rule | after |
+|---|---|---|---|
+| gain four | the last 64 bits, every period | \|w\| ≥ 56 drops to gain one | at most 64 periods after a step to 4/3 of full scale |
+| gain one | fixed frames of 64 bits | dwell + 1 frames in a row with \|w\| ≤ 9 raise to gain four | 64 periods after the reset for dwell = 0 |
+
+The frames restart at a reset, at every gain change and when auto_range is set. A decision takes
+effect at tick 1 of the next period, together with fb, on range_out and on the input network. The
+integrators are not reset and the chop state is untouched, so the loop settles within a few
+periods, and the words that straddle the change are flagged. Because the window quantises the
+ratio in steps of 2/64, the thresholds leave a gap: the gain rises only for |ratio| below about
+0.17 (at most 0.56 of full scale at gain four) and drops only for |ratio| above about 0.21, so no
+input between them makes the gain chatter. With auto_range = 0, range_out follows range_in at each tick 1 and
+nothing else changes.
+
+| figure | value | source |
+|---|---|---|
+| rise after the reset, X = 240, Y = 210 mV, one frame | RISE_PERIODS periods | extracted, run D (mod_auto, tt) |
+| density at gain four after the rise | FOUR_DENSITY (4/15 ± 0.01) | extracted, run D |
+| drop after a step to X = 300, Y = 150 mV | DROP_PERIODS periods (≤ 64) | extracted, run D |
+| density at gain one after the drop | ONE_DENSITY (1/3 ± 0.01) | extracted, run D |
+| wrong comparator decisions over the run | WRONG_DECISIONS of DECISIONS_CHECKED | extracted, run D |
+| drop after a step to 4/3 of full scale at eight phases of a frame | 50 to 55 periods | model, run E |
+| gain changes on slow ramps through both thresholds | one a crossing, no chatter (12 ramps) | model, run E |
 
 ## Electrical characteristics
 
