@@ -268,7 +268,7 @@ seq_bench:
 decim_bench:
 	bash tools/decim_bench.sh
 
-# Run it in build/seq_flow and print route_violations, slack_slow_ns and slack_fast_ns
+# Run it in build/seq_flow and print route_violations, both slacks and the areas
 seq_flow:
 	flow/seq_flow.sh
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer through the stock flow
+# Modulator logic through the stock flow
 set -euo pipefail
 
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
@@ -31,7 +31,7 @@ mkdir -p "$BUILD"
 
 # Run the flow to a routed, reported block
 # One thread for every tool, because the machine is shared with other runs.
-say "running the stock flow on rtl/seq.sv (log: build/seq_flow/flow.log)"
+say "running the stock flow on rtl/ratio_logic.sv (log: build/seq_flow/flow.log)"
 if ! (cd "$BUILD" && make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$ROOT/flow/seq/config.mk" WORK_HOME="$BUILD" NUM_CORES=1 finish) \
         > "$BUILD/flow.log" 2>&1; then
@@ -40,11 +40,11 @@ if ! (cd "$BUILD" && make -f "$FLOW_HOME/Makefile" \
 fi
 say "flow done after $(( $(date +%s) - start )) s"
 
-RESULTS="$BUILD/results/sky130hd/seq/base"
-REPORTS="$BUILD/reports/sky130hd/seq/base"
-LOGS="$BUILD/logs/sky130hd/seq/base"
+RESULTS="$BUILD/results/sky130hd/ratio_logic/base"
+REPORTS="$BUILD/reports/sky130hd/ratio_logic/base"
+LOGS="$BUILD/logs/sky130hd/ratio_logic/base"
 for file in "$RESULTS/6_final.odb" "$RESULTS/6_final.spef" "$RESULTS/6_final.sdc" \
-            "$REPORTS/5_route_drc.rpt" "$LOGS/5_2_route.json"; do
+            "$REPORTS/5_route_drc.rpt" "$LOGS/5_2_route.json" "$LOGS/6_report.json"; do
   test -f "$file" || fail "the flow wrote no ${file#"$ROOT"/}"
 done
 
@@ -63,6 +63,20 @@ metric=$(grep -o '"detailedroute__route__drc_errors": *[0-9]*' "$LOGS/5_2_route.
 [[ "$metric" =~ ^[0-9]+$ ]] || fail "no detailedroute__route__drc_errors in 5_2_route.json"
 [ "$metric" -eq "$violations" ] || fail "5_route_drc.rpt lists $violations violations, the route metrics $metric"
 say "detailed routing left $violations violations"
+
+# Read the core and cell areas from the final metrics
+# The standard cells are every placed cell but the fill: the logic, its clock tree and repair
+# buffers, and the tap cells.
+final_metric() {
+  local key=$1 found
+  found=$(grep -o "\"$key\": *[0-9.]*" "$LOGS/6_report.json" | sed 's/.*: *//' || true)
+  [[ "$found" =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "6_report.json has no single number for $key"
+  echo "$found"
+}
+core_area=$(final_metric finish__design__core__area)
+cell_area=$(final_metric finish__design__instance__area__stdcell)
+cell_count=$(final_metric finish__design__instance__count__stdcell)
+say "core $core_area um2, $cell_count standard cells of $cell_area um2"
 
 # Time the routed block at each corner alone
 corner_slack() {
@@ -91,3 +105,6 @@ say "done in $(( $(date +%s) - start )) s"
 echo "route_violations=$violations"
 echo "slack_slow_ns=$slow"
 echo "slack_fast_ns=$fast"
+echo "core_area_um2=$core_area"
+echo "std_cell_area_um2=$cell_area"
+echo "std_cell_count=$cell_count"

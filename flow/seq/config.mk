@@ -1,9 +1,10 @@
-# Sequencer in the stock flow
+# Modulator logic in the stock flow
 
-export DESIGN_NAME = seq
+export DESIGN_NAME = ratio_logic
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(SEQ_ROOT)/rtl/seq.sv
+export VERILOG_FILES = $(SEQ_ROOT)/rtl/seq.sv $(SEQ_ROOT)/rtl/autorange.sv \
+                       $(SEQ_ROOT)/rtl/decim.sv $(SEQ_ROOT)/rtl/ratio_logic.sv
 export SDC_FILE      = $(SEQ_ROOT)/flow/seq/constraint.sdc
 
 # Repair at both Liberty corners
@@ -14,7 +15,9 @@ export FAST_LIB_FILES = $(SEQ_FAST_LIB)
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Fix a small core for about 60 cells
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
-export PLACE_DENSITY = 0.5
+# Size the core from the synthesised area
+# 40 % leaves room for the clock tree, the repair buffers and the tap cells (the routed block
+# ends near 46 %). Spread the cells over the core: at a density of 0.6 a few dense tiles cost the
+# detailed router a further pass of two minutes.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.5

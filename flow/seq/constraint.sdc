@@ -1,6 +1,6 @@
-# Sequencer constraints
+# Modulator logic constraints
 
-current_design seq
+current_design ratio_logic
 
 # Clock clk20 at 20 MHz
 create_clock -name clk20 -period 50.0 [get_ports clk20]
@@ -29,6 +29,23 @@ set_input_delay -clock clk20 -min 2.0 [get_ports cmp]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# Time the configuration pins as if a clk20 register drove them
+# range_in, auto_range, dwell and rate are quasi-static: the host writes them from its own
+# configuration register and changes them seldom. They stay timed, with half a tick for that
+# register's clock-to-out and wire, so a host on clk20 meets them as they are. A host on another
+# clock must change them only with rst_n low.
+set config_pins [get_ports {range_in auto_range dwell[*] rate}]
+set_input_delay -clock clk20 -max 25.0 $config_pins
+set_input_delay -clock clk20 -min 0.0 $config_pins
+
 # Leave the analog blocks half a tick
-set_output_delay -clock clk20 -max 25.0 [all_outputs]
-set_output_delay -clock clk20 -min 0.0 [all_outputs]
+# range_out switches innet's range through the output bridge, as fb does.
+set analog_pins [get_ports {clk_cmp fb fb_n chop rst_int bs bs_strobe range_out}]
+set_output_delay -clock clk20 -max 25.0 $analog_pins
+set_output_delay -clock clk20 -min 0.0 $analog_pins
+
+# Leave the host's word register half a tick
+# The host takes word, word_range and word_ok at the clk20 edge that ends word_valid's tick.
+set word_pins [get_ports {word[*] word_valid word_range word_ok}]
+set_output_delay -clock clk20 -max 25.0 $word_pins
+set_output_delay -clock clk20 -min 0.0 $word_pins
