@@ -42,7 +42,7 @@ model.tools      := verilator g++
 # the Python modules they import. `signoff sim` extracts the drawn core with Magic and Netgen and
 # runs benches in ngspice and python3, and the whole run also calls the DRC, logic and flow tools.
 SIM_TOOLS := signoff magic netgen ngspice python3
-RUN_TOOLS := $(SIM_TOOLS) klayout iverilog vvp yosys openroad bash
+RUN_TOOLS := $(SIM_TOOLS) klayout iverilog vvp verilator g++ yosys openroad bash
 
 steps.netlists        := cells
 steps.cosim           := cosim
@@ -66,7 +66,7 @@ tools.ota_swing       := $(SIM_TOOLS)
 tools.model_deadband  := $(PYTHON)
 tools.model_records   := $(SIM_TOOLS) $(PYTHON)
 tools.datasheet       := $(SIM_TOOLS) $(PYTHON)
-tools.seq_bench       := bash iverilog vvp
+tools.seq_bench       := bash iverilog vvp verilator g++
 tools.decim_bench     := bash iverilog vvp
 tools.seq_flow        := bash make yosys openroad
 tools.crossings       := $(SIM_TOOLS) $(PYTHON) tee

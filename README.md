@@ -180,12 +180,12 @@ when that step is out of date, so on a built tree `make unit` runs without signo
 | `make`, each step only when it is out of date | xschem and the kit's libs.tech/xschem/xschemrc (netlists), ngspice's vlnggen with Verilator and g++ (co-simulation library), Magic and the kit's libs.tech/magic/sky130A.magicrc (layout), signoff with Magic and Netgen (extraction), Verilator and g++ (model), Python 3 (netcheck and the finger merge) |
 | `make unit` | what `make` needs, then Icarus Verilog (iverilog, vvp), ngspice, and Python 3 with pytest and numpy |
 | `make demo`, `make ota1_chop`, `make ota_swing` | what `make` needs, then signoff with Magic and Netgen (it extracts the drawn core again), ngspice, python3 and the kit's sky130A folder |
-| `make signoff` | what `make demo` needs, and KLayout, Icarus Verilog, Yosys and OpenROAD for the drawn core's DRC, the sequencer's bench and its flow |
+| `make signoff` | what `make demo` needs, and KLayout, Icarus Verilog, Verilator with g++, Yosys and OpenROAD for the drawn core's DRC, the logic's bench and its flow |
 | `make test` | what `make unit` and `make signoff` need |
 | `make model_records`, `make datasheet`, `make crossings` | what `make demo` needs, and Python 3 with numpy (and matplotlib for the datasheet's plots) |
 | `make model_deadband` | Verilator and g++ when the model is out of date, and Python 3 |
 | `make layout_png` | PYTHON_EXE, a Python with the klayout module, and the kit's libs.tech/klayout/tech/sky130A.lyp |
-| `make seq_bench` | Icarus Verilog (iverilog, vvp) |
+| `make seq_bench` | Icarus Verilog (iverilog, vvp), and Verilator with g++ for the long automatic-range runs |
 | `make seq_flow` | Yosys, OpenROAD, the stock flow under FLOW_HOME (default /opt/orfs/flow) and the kit's sky130_fd_sc_hd Liberty files |
 
 The tests run in the python3 on your PATH (Python 3.11.7 on this machine, whose own numpy they
