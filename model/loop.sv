@@ -536,8 +536,11 @@ module loop_model #(
         q_slope = q_toggle_pos - q_toggle_neg;
         ready = 1'b1;
 
-        gain_name = gain_four ? "four" : "one";
-        twotap_name = twotap ? "on" : "off";
+        // Pick the names with if, since Icarus pads a string chosen by ?: of unequal lengths
+        if (gain_four) gain_name = "four";
+        else gain_name = "one";
+        if (twotap) twotap_name = "on";
+        else twotap_name = "off";
         $display("loop_model: gain %s at the start, two-tap %s, %0d steps of %0.4f ns a tick, summing nodes %0.3f uS (gain four %0.3f uS)",
                  gain_name, twotap_name, STEPS, H * 1e9, g_sum[4'b0100] * 1e6, g_sum[4'b1100] * 1e6);
     endtask
