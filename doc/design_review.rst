@@ -3,8 +3,10 @@ cascaderatio design review
 
 This table holds every finding of the design reviews: the plan's (R1 to R11), the second reading
 of the plan (S1 to S3), the review of the first cut (C1 to C7), the review of the changed plan
-(D1 to D5) and the review of the third landing (E1 to E10). Each line gives the failing case,
-its severity, what the design does about it and the test or run that covers it.
+(D1 to D5), the review of the third landing (E1 to E10) and, of the review of the fourth plan,
+the cases of the decimator and the automatic range (F3 and F5; F1, F2 and F4 belong to the
+two-tap feedback, which is not built yet). Each line gives the failing case, its severity, what
+the design does about it and the test or run that covers it.
 
 Unless a line says otherwise, figures come from run A, the whole of .ci/run on a clean clone of
 commit 5060cbc on 2026-12-24 (``signoff run`` on both configurations, SIGNOFF PASS on each), with
@@ -12,7 +14,10 @@ ota1 as its extracted layout (capacitance only, fingers merged) and every other 
 schematic. Corners are given as tt / ss_cold / ff_hot. Runs named ``make crossings`` are recorded
 in docs/crossings.md and are older, as their file says. Figures from the real-number model come
 from run A's model bench or from run B, ``make datasheet`` on a built tree of the same commit (the
-model bench at three corners and the long records of docs/model-records.md), and say so.
+model bench at three corners and the long records of docs/model-records.md), and say so. F3 and
+F5 cite run D, ``signoff sim signoff/cascaderatio.toml mod_auto model decim_bench seq_bench
+seq_flow --corner tt,ss_cold,ff_hot`` on a built tree of commit da87b50, and run E, ``make
+datasheet`` on a built tree of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +308,25 @@ model bench at three corners and the long records of docs/model-records.md), and
      - The README and the datasheet say which netlist each figure's deck held, and why the
        report's label differs
      - read at the next review
+   * - F3
+     - Words at R = 625 come at 2 kS/s, the 1 kHz band's Nyquist rate: sinc3 is −9.3 dB at
+       900 Hz, a 1.1 kHz tone folds onto 900 Hz only 5 dB below an in-band tone, and
+       tools/spectrum.py refuses a band that reaches fs/2, so decim_sndr_db could not be printed
+     - serious
+     - R = 125 (10 kS/s, −0.43 dB at 1 kHz) is the band's rate, and the words' SNDR is taken
+       there; the datasheet states R = 625 as the rate for a band of about 400 Hz.
+       spectrum.py ``--words`` refuses a 1 kHz band at R = 625
+     - decim_sndr_db at R = 125 in the model bench: DECIM_SNDR (limit 84 dB, model, run D);
+       tests/test_spectrum.py (the known word record, the refused band at R = 625)
+   * - F5
+     - With fixed 64-period frames, a step to 4/3 of full scale k periods into a frame reaches
+       \|w\| ≥ 56 only if k ≤ 10; otherwise the gain drops one or two frames later (96 to 117
+       periods of overload)
+     - minor
+     - rtl/autorange.sv drops the gain on a sliding sum of the last 64 bits, updated every
+       period, and keeps fixed frames for the rise. The plan's 47 periods assumed w rising by
+       one a period; as built it rises only where the bit that leaves the window was a zero, so
+       the drop takes 50 to 57 periods (design notes, note 63)
+     - mod_auto at tt: drop DROP_PERIODS periods after the step (limit 64, extracted, run D);
+       seq_bench: 128 steps, each phase of a frame twice, drops 51 to 57 periods after the step
+       (run D); make model_records: 96 steps at eight phases, 50 to 55 periods (model, run E)

@@ -3,16 +3,18 @@
 cascaderatio is analog IP in SKY130: a ratiometric, second-order, continuous-time delta-sigma
 modulator for a wearable tonometry patch. It takes two opposed sensor channels X and Y (each
 50 to 400 mV, differential around 0.6 V) and gives a 1.25 MHz bitstream whose mean is
-g·(X − Y)/(X + Y), with g = 1 or 4 chosen by a range pin. The sum X + Y is the reference, so drift
-of the sensor's excitation cancels. The first integrator's OTA is chopped under control of the
-bitstream (each feedback polarity sees both chop phases equally often), a SystemVerilog sequencer
-times the loop, and it works from 1.62 to 1.98 V and −40 to 105 °C.
+g·(X − Y)/(X + Y), with g = 1 or 4 chosen by a range pin or by the IP itself. The sum X + Y is
+the reference, so drift of the sensor's excitation cancels. The first integrator's OTA is chopped
+under control of the bitstream (each feedback polarity sees both chop phases equally often), a
+SystemVerilog sequencer times the loop, a sinc3 decimator gives ratio words at 10 or 2 kS/s, an
+automatic range selection chooses the gain from the bits, and it works from 1.62 to 1.98 V and
+−40 to 105 °C.
 
-Every analog block is transistors, drawn as an xschem schematic, and the sequencer runs beside
-them in ngspice through d_cosim. The first integrator's OTA (ota1, with its choppers, chop driver
+Every analog block is transistors, drawn as an xschem schematic, and the logic (rtl/ratio_logic.sv:
+the sequencer, the decimator and the automatic range) runs beside them in ngspice through d_cosim. The first integrator's OTA (ota1, with its choppers, chop driver
 and CMFB) is also drawn as a layout by a Magic Tcl script, and every bench that holds ota1
 simulates its extracted layout. A real-number SystemVerilog model of the loop (model/), with
-rtl/seq.sv itself as its sequencer, takes its parameters from block simulations at each corner
+the logic of rtl/ itself, takes its parameters from block simulations at each corner
 and runs the long records. The datasheet is docs/datasheet.md.
 
 ## Block diagram
@@ -32,7 +34,10 @@ and runs the long records. The datasheet is docs/datasheet.md.
  bias <- ibias (10 uA)  | fbsw   |<-fb, fb_n --------- seq (SystemVerilog) -------------+<--------+
   (ib1 ib2 ibc,         | A,B x  |        clk20 / 16 -> clk_cmp; at tick 1 fb = bs = cmp, fb_n = ~cmp,
    vcm1, vcm2)          | VGp,VGn|        chop = cnt[cmp], cnt[cmp] toggles; rst_int for 4 periods
-                        +--------+
+                        +--------+        |  bs
+                                          +-> autorange: range_out -> innet's range (at tick 1)
+                                          +-> decim: sinc3, R = 125 or 625 -> word, word_valid,
+                                                     word_range, word_ok
 ```
 
 The leaf cells are bias, innet, fbsw, ota1, cint1, ota2, rcint2 and comp (cells/*.sch with their
@@ -166,7 +171,7 @@ work needs at least 101.2 / 2, about 51 minutes; that was not run.
 
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't
-draw), the sequencer's co-simulation library (build/seq_cosim.so, by `ngspice vlnggen`), the
+draw), the logic's co-simulation library (build/ratio_logic_cosim.so, by `ngspice vlnggen`), the
 layout (build/layout/ota1.gds) and its merged extraction (build/extracted/ota1_fingers.spice),
 and the model (build/model/model_run, by Verilator).
 
@@ -186,6 +191,7 @@ when that step is out of date, so on a built tree `make unit` runs without signo
 | `make model_deadband` | Verilator and g++ when the model is out of date, and Python 3 |
 | `make layout_png` | PYTHON_EXE, a Python with the klayout module, and the kit's libs.tech/klayout/tech/sky130A.lyp |
 | `make seq_bench` | Icarus Verilog (iverilog, vvp), and Verilator with g++ for the long automatic-range runs |
+| `make decim_bench` | Icarus Verilog (iverilog, vvp) |
 | `make seq_flow` | Yosys, OpenROAD, the stock flow under FLOW_HOME (default /opt/orfs/flow) and the kit's sky130_fd_sc_hd Liberty files |
 
 The tests run in the python3 on your PATH (Python 3.11.7 on this machine, whose own numpy they
@@ -211,7 +217,8 @@ Two single runs outside CI are recorded with their commands: mod_fs at ss_cold a
 (docs/fullscale-corners.md) and ota1_chop with five mismatch samples at tt
 (docs/ota1-chop-mismatch.md, design review E5).
 
-`make seq_bench` and `make seq_flow` run the sequencer's bench and its stock-flow script alone.
+`make seq_bench`, `make decim_bench` and `make seq_flow` run the logic's benches and its
+stock-flow script alone.
 CI (.ci/run) installs what it uses and runs `make test`. Then it prints its wall time and the
 CPU-minutes of every process that it started, on a line that begins with `CI time:`, and then
 signoff/pending.
@@ -220,16 +227,17 @@ signoff/pending.
 
 - cells/: leaf cells (xschem schematics and symbols), modulator.spice
 - layout/: ota1.tcl (the drawn core) and extract.toml (the configuration that `make` extracts with)
-- rtl/: the sequencer (seq.sv) and its d_cosim wrapper (seq_cosim.v)
+- rtl/: the logic top (ratio_logic.sv) with the sequencer (seq.sv), the automatic range
+  (autorange.sv) and the sinc3 decimator (decim.sv), and its d_cosim wrapper (ratio_logic_cosim.v)
 - model/: the real-number loop model (loop.sv, modulator.sv, run.sv) and a typical parameter file
-- flow/: the sequencer's stock OpenROAD flow script and its configuration
+- flow/: the logic's stock OpenROAD flow script and its configuration
 - benches/: plain ngspice decks, one per row; benches/inc/ the shared circuits; benches/model/ the
   model bench's own block decks; crossings.toml, review.toml and datasheet.toml, the
   configurations of the runs outside CI
 - tools/: density.py, spectrum.py, netcheck.py, mergefingers.py, crossings_table.py, layout_png.py;
-  the command benches model_bench.py, agree_bench.py, seq_bench.sh; model_records.py,
+  the command benches model_bench.py, agree_bench.py, seq_bench.sh, decim_bench.sh; model_records.py,
   model_deadband.py, loop_curve.py and datasheet_plots.py for the runs outside CI
-- tests/: the sequencer's test, the tools' tests and their cases, the planted faults
+- tests/: the logic's benches and tests, the tools' tests and their cases, the planted faults
   (tests/faults/, each a patch whose first lines say it is a deliberate test bug)
 - signoff/: the two sign-off configurations, the locked limits (equal copies), the pending list
 - docs/: the datasheet and its plots, interfaces, design notes, crossings, the model's records, the

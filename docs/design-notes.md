@@ -621,3 +621,7 @@ ci_time row is gone from signoff/pending.
     bit that leaves the window was a zero (37 % of them). Reaching 60 ones takes 19.5 / 0.37 = 53
     periods, while 47 is 64 − 17, as if w rose by one each period. Not changed here: mod_auto's
     limit of 64 periods holds, and tests/test_model.py holds the model to it.
+64. **The model named its gain "od`" in Icarus.** loop_model chose the name with
+    `gain_four ? "four" : "one"`, and Icarus padded the shorter string of the two into garbage,
+    seen in the grown sequencer bench's log. Verilator printed it right. Fix: the names are
+    chosen with if and else.
