@@ -316,7 +316,7 @@ datasheet`` on a built tree of the same commit.
      - R = 125 (10 kS/s, −0.43 dB at 1 kHz) is the band's rate, and the words' SNDR is taken
        there; the datasheet states R = 625 as the rate for a band of about 400 Hz.
        spectrum.py ``--words`` refuses a 1 kHz band at R = 625
-     - decim_sndr_db at R = 125 in the model bench: DECIM_SNDR (limit 84 dB, model, run D);
+     - decim_sndr_db at R = 125 in the model bench: 91.97 / 87.97 / 91.04 dB (limit 84 dB, model, run D);
        tests/test_spectrum.py (the known word record, the refused band at R = 625)
    * - F5
      - With fixed 64-period frames, a step to 4/3 of full scale k periods into a frame reaches
@@ -327,6 +327,6 @@ datasheet`` on a built tree of the same commit.
        period, and keeps fixed frames for the rise. The plan's 47 periods assumed w rising by
        one a period; as built it rises only where the bit that leaves the window was a zero, so
        the drop takes 50 to 57 periods (design notes, note 63)
-     - mod_auto at tt: drop DROP_PERIODS periods after the step (limit 64, extracted, run D);
+     - mod_auto at tt: drop 53.6 periods after the step (limit 64, extracted, run D);
        seq_bench: 128 steps, each phase of a frame twice, drops 51 to 57 periods after the step
        (run D); make model_records: 96 steps at eight phases, 50 to 55 periods (model, run E)

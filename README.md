@@ -86,6 +86,10 @@ from a model.
 | overload_recovery: density after 4/3 of full scale (4/15 ± 0.01) | mod_ovl | 0.26538 | 0.26502 |
 | offset_scale: the offset bench's scale (0.009 .. 0.011) | offset_scale | 0.009999 | — |
 | comp_offset_mismatch: comparator threshold, 20 samples at tt (±10 mV) | comp_offset | −7.61 .. 3.56 mV | — |
+| auto_rise_periods: automatic range, rise from gain one at X = 240, Y = 210 mV (≤ 65 periods) | mod_auto | 64 (run D) | — |
+| auto_four_density: density at gain four after the rise (4/15 ± 0.01) | mod_auto | 0.26490 (run D) | — |
+| auto_drop_periods: drop after a step to 4/3 of full scale (≤ 64 periods) | mod_auto | 53.6 (run D) | — |
+| auto_one_density: density at gain one after the drop (1/3 ± 0.01) | mod_auto | 0.33317 (run D) | — |
 
 fbsw_edge_sample also prints e with chop held at 0 alone: −2.05e-4 to 1.38e-4 over the same 20
 samples, 10 of them beyond 1e-4. That part follows ota1's input offset, which chop reverses at the
@@ -98,11 +102,19 @@ beside these, from run A: decision delay 0.63 / 0.99 / 0.47 ns (limit 25 ns), sy
 under 1 µV (limit ±10 mV) and current 29 / 28 / 31 µA (limit 60 µA). No whole-circuit run made a
 comparator decision against the sign of its input.
 
+The mod_auto rows come from run D, `signoff sim signoff/cascaderatio.toml mod_auto model
+decim_bench seq_bench seq_flow --corner tt,ss_cold,ff_hot` on a built tree of commit da87b50, the
+logic top with the decimator and the automatic range (ota1 extracted). Their rows are set at
+typical; at ss_cold and ff_hot the same run gave a rise after 64 / 64 periods, densities 0.26490 /
+0.26635 at gain four and 0.33221 / 0.33654 at gain one, and drops after 53.6 / 54.6 periods.
+
 The model's rows come from the same run A: the model bench simulates the blocks at the corner
 (ota1 extracted) and runs the model on their figures; the agreement bench runs mod_g1's circuit
-beside the model and compares 128 periods after 32; the sequencer's bench and its stock flow run
-once. docs/datasheet.md gives the long records and plots, from `make datasheet` on a built tree of
-the same commit (run B).
+beside the model and compares 128 periods after 32. The logic's rows and decim_sndr_db come from
+run D, whose model bench printed run A's SNDR and ripple figures again; the logic's command
+benches ran once at tt there. docs/datasheet.md gives the long records and plots, from `make
+datasheet` on a built tree of 5060cbc (run B) and of da87b50 (run E, equal to run B in every
+earlier record).
 
 | row (limit) | bench | figure | source |
 |---|---|---|---|
@@ -110,8 +122,10 @@ the same commit (run B).
 | model_sndr_stretch (≥ 90 dB, stretch) | model | missed at ss_cold, 87.88 dB | model |
 | model_ripple: ripple rise (≤ 3 dB, stretch) | model | missed, 33.37 / 26.49 / 33.15 dB | model |
 | model_agreement: model minus transistors (±0.005) | agree | 0.00048 / 0.00048 / 0.00192 | model and extracted |
-| seq_failures / seq_checks / seq_reset_unknowns | seq_bench | 0 / 349201 / 0 | model and RTL, Icarus |
-| seq_route_violations / seq_slack_slow / seq_slack_fast | seq_flow | 0 / 0.42 ns / 0.12 ns | routed sky130hd |
+| decim_sndr_db: the words' SNDR at R = 125, −6 dBFS (≥ 84 dB) | model | 91.97 / 87.97 / 91.04 dB (run D) | model |
+| seq_failures / seq_checks / seq_reset_unknowns: the logic top around the model | seq_bench | 0 / 17,596,990 / 0 (run D) | model and RTL, Icarus and Verilator |
+| decim_failures / decim_checks: words against a direct sinc3 convolution (0, ≥ 4000) | decim_bench | 0 / 21,347 (run D) | RTL, Icarus |
+| seq_route_violations / seq_slack_slow / seq_slack_fast: the logic top | seq_flow | 0 / 0.453 ns / 0.138 ns; core 51,717 µm², 2779 cells (run D) | routed sky130hd |
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or
 not built yet stands in signoff/pending with its reason. Design failures met on the way are in

@@ -142,13 +142,19 @@ nothing else changes.
 
 | figure | value | source |
 |---|---|---|
-| rise after the reset, X = 240, Y = 210 mV, one frame | RISE_PERIODS periods | extracted, run D (mod_auto, tt) |
-| density at gain four after the rise | FOUR_DENSITY (4/15 ± 0.01) | extracted, run D |
-| drop after a step to X = 300, Y = 150 mV | DROP_PERIODS periods (≤ 64) | extracted, run D |
-| density at gain one after the drop | ONE_DENSITY (1/3 ± 0.01) | extracted, run D |
-| wrong comparator decisions over the run | WRONG_DECISIONS of DECISIONS_CHECKED | extracted, run D |
+| rise after the reset, X = 240, Y = 210 mV, one frame | 64 / 64 / 64 periods (≤ 65) | extracted, run D (mod_auto) |
+| density at gain four after the rise, 128 periods after 32 | 0.26490 / 0.26490 / 0.26635 (4/15 ± 0.01) | extracted, run D |
+| drop after a step to X = 300, Y = 150 mV (4/3 of full scale at gain four) | 53.6 / 53.6 / 54.6 periods (≤ 64) | extracted, run D |
+| density at gain one after the drop, 128 periods after 32 | 0.33317 / 0.33221 / 0.33654 (1/3 ± 0.01) | extracted, run D |
+| comparator decisions against the sign of v2 (\|v2\| > 12 mV) over the 460 periods | 0 / 0 / 0 | extracted, run D |
 | drop after a step to 4/3 of full scale at eight phases of a frame | 50 to 55 periods | model, run E |
-| gain changes on slow ramps through both thresholds | one a crossing, no chatter (12 ramps) | model, run E |
+| the same, each phase of a frame twice | 51 to 57 periods | model and RTL, run D (seq_bench) |
+| gain changes on slow ramps through both thresholds | one a crossing, no chatter: drops at a ratio of 0.210 to 0.212, rises at 0.126 to 0.163 | model, run E (12 ramps) |
+
+The rows of mod_auto are set at typical alone; run D also ran it at ss_cold and ff_hot, and every
+figure there is inside the same limits. The drop takes longer than the 47 periods that a sum
+rising by one each period would give, because each one that enters the window raises the sum only
+where the bit that leaves was a zero (design notes, note 63).
 
 ## Electrical characteristics
 
@@ -166,6 +172,13 @@ column says whether a figure comes from the model, the schematic or the extracte
   its parameters from its own block simulations with ota1 extracted, each OTA's gain against swing
   among them; fbsw_edge_sample's 20 mismatch samples; the long records of docs/model-records.md;
   OTA1's loop curves). Its model bench gave the same parameters and SNDR as run A's.
+- run D: `signoff sim signoff/cascaderatio.toml mod_auto model decim_bench seq_bench seq_flow
+  --corner tt,ss_cold,ff_hot` on a built tree of commit da87b50, the logic top with the decimator
+  and the automatic range. Its model bench printed the same SNDR and ripple figures as run A's.
+  The logic's command benches were run again at tt alone, because their three corners' runs had
+  shared one build folder and overwritten each other's files.
+- run E: `make datasheet` on a built tree of the same commit. Its records equal run B's in every
+  earlier table, and add the words and the automatic range.
 
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
@@ -192,9 +205,11 @@ column says whether a figure comes from the model, the schematic or the extracte
 | noise referred to X − Y | −6 dBFS sine, gain one, X + Y = 450 mV, 1 kHz band | | 4.1 / 6.4 / 4.5 µV rms | model, run B |
 | noise referred to X − Y | −6 dBFS of gain four's full scale, gain four | | 2.3 / 2.3 / 2.4 µV rms | model, run B |
 | model against transistors | X = 300, Y = 150 mV, gain one, 128 periods after 32 | ±0.005 | 0.00048 / 0.00048 / 0.00192 | model and extracted, run A |
-| sequencer bench | around the model, in Icarus | 0 failures, ≥ 1000 checks | 0 failures in 349201 checks | run A |
-| sequencer reset | outputs unknown after reset, Icarus | 0 | 0 | run A |
-| sequencer, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.42 ns (slow), 0.12 ns (fast) | run A |
+| SNDR of the words | R = 125, −6 dBFS sine, gain one, 1 kHz band | ≥ 84 dB | 91.97 / 87.97 / 91.04 dB | model, run D |
+| logic bench | every output of the logic top around the model, automatic range included; Icarus and Verilator | 0 failures, ≥ 1000 checks | 0 failures in 17,596,990 checks | run D |
+| decimator bench | every word against a direct sinc3 convolution, both rates, Icarus | 0 failures, ≥ 4000 checks | 0 failures in 21,347 checks | run D |
+| logic reset | outputs unknown after reset, Icarus | 0 | 0 | run D |
+| logic, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.453 ns (slow), 0.138 ns (fast) | run D |
 
 Each input current is the pin's mean current into the IP over mod_g1's or mod_g4's measured
 window (256 periods), with the feedback's switched load. The two pins of a channel carry equal and
@@ -212,7 +227,7 @@ feedback-edge rows are in the README's results table.
 | block | area | source |
 |---|---|---|
 | ota1 with its choppers, chop driver and CMFB | 128.9 × 109.2 µm (14072 µm²) | drawn, run A (signoff's area figure) |
-| sequencer | 925 µm² of standard cells at 39 % utilisation | stock flow, sky130hd, run A |
+| logic (sequencer, decimator, automatic range) | core of 51,717 µm², holding 2779 cells of 24,046 µm² (680 of them tap cells) | stock flow, sky130hd, run D |
 | MIM capacitors outside ota1 (C1, C2, the bias cell's and OTA2's) | 39,700 µm² of plate | the schematics' MIM units |
 | the rest | not drawn | |
 
@@ -226,20 +241,20 @@ Each plot names its run in its lower right corner.
 ![Model spectrum at the worst corner](datasheet_spectrum.png)
 
 The model's spectrum at the corner with the lowest SNDR (ss_cold), a −6 dBFS sine at gain one over
-2^17 periods (run B). The in-band floor is set by the resistors' and OTA1's thermal noise and by
+2^17 periods (run E). The in-band floor is set by the resistors' and OTA1's thermal noise and by
 the charge that each chop toggle moves. The second-order shaping rises above 10 kHz.
 
 ![Density error against input](datasheet_density_error.png)
 
 Density minus g·(X − Y)/(X + Y) on the model at three corners, X from 50 to 400 mV with
-X + Y = 450 mV, at gain one and, where the loop is in range, at gain four (run B, 16384 periods a
+X + Y = 450 mV, at gain one and, where the loop is in range, at gain four (run E, 16384 periods a
 point). The axis spans ±1e-3, a tenth of the 0.01 bar. Every one of the 78 points lies within
 1.5e-4 of ideal, and docs/model-records.md holds the table.
 
 ![OTA1 loop gain](datasheet_ota1_loop.png)
 
 OTA1's differential loop gain in its integrator, loaded by C1 and the second integrator, with
-ota1 extracted (run B, ota1_loop's deck with its curve written out). The dots mark the crossover,
+ota1 extracted (run E, ota1_loop's deck with its curve written out). The dots mark the crossover,
 17.7 / 22.3 / 15.5 MHz, and the phase margin there, 94.5 / 107.6 / 82.8°.
 
 ![Drawn core](ota1_layout.png)
@@ -249,12 +264,13 @@ on commit 5060cbc).
 
 ## SNDR against level and the dead band
 
-On the model (run B, docs/model-records.md), SNDR at gain one rises from 85.3 / 82.0 / 85.1 dB at
-−12 dBFS to 94.5 / 94.9 / 95.7 dB at −1 dBFS. Referred to X − Y at X + Y = 450 mV, the in-band
+On the model (run E, docs/model-records.md, whose earlier tables equal run B's), SNDR at gain
+one rises from 85.3 / 82.0 / 85.1 dB at −12 dBFS to 94.5 / 94.9 / 95.7 dB at −1 dBFS. Referred to X − Y at X + Y = 450 mV, the in-band
 noise and distortion is 4 to 9 µV rms from −40 to −1 dBFS at every corner. At −60 dBFS it rises to
 14.4 / 11.9 / 5.6 µV rms, because the in-band error from the chop charges does not scale with the
 signal. At gain four the −6 dBFS sine of its own full scale gives 84.8 / 84.9 / 84.3 dB, or
-2.3 / 2.3 / 2.4 µV rms referred to X − Y.
+2.3 / 2.3 / 2.4 µV rms referred to X − Y. The decimator's words at R = 125, read from the same runs,
+give 0.0 to 0.2 dB more than the bits at every level and corner.
 
 A sweep through X = Y at tt on run B's parameters (docs/model-deadband.md, `make model_deadband`)
 shows the density held within 2e-5 of zero from ratio 0 to 1e-4, a dead band at least 1e-4 wide.
