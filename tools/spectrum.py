@@ -49,15 +49,20 @@ def say(text):
     print(f"spectrum.py: {text}", file=sys.stderr)
 
 
-def read_bits(path):
-    """Bits of a file with one bit a line as +-1. A file holds 0/1 or -1/+1, never both."""
+def read_lines(path):
+    """Lines of an ASCII record."""
     try:
         with open(path, encoding="ascii", errors="strict") as fh:
-            lines = fh.read().splitlines()
+            return fh.read().splitlines()
     except FileNotFoundError:
         raise SpectrumError(f"{path}: no such file")
     except (OSError, UnicodeDecodeError) as exc:
         raise SpectrumError(f"{path}: can't be read: {exc}")
+
+
+def read_bits(path):
+    """Bits of a file with one bit a line as +-1. A file holds 0/1 or -1/+1, never both."""
+    lines = read_lines(path)
 
     # Check every line
     bits = []
@@ -88,13 +93,7 @@ def read_words(path, decimation=DECIMATION):
     with a flagged word after the start, or with words at both gains, is refused, because its
     words don't come from one steady conversion. Returns the densities, the count of flagged
     words left out and the gain (1 or 4)."""
-    try:
-        with open(path, encoding="ascii", errors="strict") as fh:
-            lines = fh.read().splitlines()
-    except FileNotFoundError:
-        raise SpectrumError(f"{path}: no such file")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise SpectrumError(f"{path}: can't be read: {exc}")
+    lines = read_lines(path)
     cube = decimation ** 3
     low, high = -2 ** (WORD_BITS - 1), 2 ** (WORD_BITS - 1) - 1
 
