@@ -175,13 +175,15 @@ Measured on this machine (8 cores, AMD EPYC) on 2026-12-24; each row names its c
 | `make test` inside that run | 1047 s | (within the 101.2) |
 | .ci/run on a clean clone of dd3b36c (the pins' current measure in a shared include; every row's figure equal to run A's) | 16.9 minutes (1015 s) | 97.0 CPU-minutes |
 | `make test` inside that run | 1001 s | (within the 97.0) |
+| .ci/run on a clean clone of 7f63361 (the logic top with the decimator and automatic range, mod_auto and the logic's new benches; every figure of run D's rows and of run A's other rows again), run F | 19.5 minutes (1172 s) | 116.6 CPU-minutes |
+| `make test` inside that run | 1157 s | (within the 116.6) |
 
 The CPU-minutes are those that .ci/run prints on its `CI time:` line (user and system time of every
 process that it started). The whole-circuit transients are most of them: in run A each took 1.7 to
 4.6 minutes of ngspice's analysis time on one thread (mod_g1, mod_g4, mod_fs, mod_ovl, startup and
 the agreement bench's transistors; doc/design_review.rst, R10). Earlier runs of the same decks
-showed this machine's speed varying by about a fifth from run to run. On a 2-core machine the same
-work needs at least 101.2 / 2, about 51 minutes; that was not run.
+showed this machine's speed varying by about a fifth from run to run. On a 2-core machine run F's
+work needs at least 116.6 / 2, about 58 minutes; that was not run.
 
 `make` alone builds everything from source: the netlists of the schematics in build/cells
 (checked by tools/netcheck.py, which also fails on any size that the kit's layout generators can't
