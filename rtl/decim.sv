@@ -44,7 +44,9 @@ module decim (
     logic       rate_held;
     logic       range_held;
     logic [1:0] flagged;
+    logic       changed;
     assign last = rate ? LAST_SLOW : LAST_FAST;
+    assign changed = (range_out != range_held) || (rate != rate_held);
 
     always_ff @(posedge clk20 or negedge rst_n) begin
         if (!rst_n) begin
@@ -71,7 +73,7 @@ module decim (
             range_held <= range_out;
 
             // Flag the words that a gain or rate change reaches
-            if (range_out != range_held || rate != rate_held) flagged <= SPAN_WORDS;
+            if (changed) flagged <= SPAN_WORDS;
 
             if (bit_new) begin
                 sum1 <= sum1_nx;
@@ -100,7 +102,7 @@ module decim (
                 word_valid <= 1'b1;
                 word_range <= range_out;
                 word_ok    <= (flagged == 2'd0);
-                if (flagged != 2'd0 && !(range_out != range_held || rate != rate_held))
+                if (flagged != 2'd0 && !changed)
                     flagged <= flagged - 2'd1;
             end
         end
