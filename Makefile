@@ -133,11 +133,12 @@ netlists: $(NETS)
 	$(PYTHON) tools/netcheck.py $(NETS)
 
 # The logic in ngspice: Verilator through ngspice's vlnggen script. Its output is named after
-# the first Verilog (.v) file, the wrapper with one input and one output vector.
-RTL := rtl/seq.sv rtl/autorange.sv rtl/decim.sv rtl/ratio_logic.sv
+# the first Verilog (.v) file, the wrapper with one input and one output vector. rtl/logic.f lists
+# the logic's sources for every tool that reads them.
+RTL := $(shell sed -e '/^\/\//d' rtl/logic.f)
 cosim: build/ratio_logic_cosim.so
 
-build/ratio_logic_cosim.so: $(RTL) rtl/ratio_logic_cosim.v
+build/ratio_logic_cosim.so: rtl/logic.f $(RTL) rtl/ratio_logic_cosim.v
 	@mkdir -p build && rm -rf build/ratio_logic_cosim_obj_dir $@
 	cd build && ngspice vlnggen $(RTL:%=../%) ../rtl/ratio_logic_cosim.v > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen built no library; see build/vlnggen.log"; exit 1; }

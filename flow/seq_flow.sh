@@ -21,6 +21,7 @@ for tool in make yosys openroad; do
   command -v "$tool" >/dev/null 2>&1 || fail "$tool is not on PATH"
 done
 test -f "$FLOW_HOME/Makefile" || fail "no stock flow at $FLOW_HOME"
+test -s "$ROOT/rtl/logic.f" || fail "rtl/logic.f, the list of the logic's sources, is missing or empty"
 for lib in "$SEQ_SLOW_LIB" "$SEQ_FAST_LIB"; do
   test -s "$lib" || fail "no Liberty $lib"
 done

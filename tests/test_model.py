@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = Path(os.environ.get("MODEL_RUN", ROOT / "build" / "model" / "model_run"))
 TYPICAL = ROOT / "model" / "params" / "typical.params"
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
-SOURCES = ([ROOT / "rtl" / name for name in ("seq.sv", "autorange.sv", "decim.sv", "ratio_logic.sv")]
+SOURCES = ([ROOT / line for line in (ROOT / "rtl" / "logic.f").read_text().splitlines()
+            if line.strip() and not line.startswith("//")]
            + [ROOT / "model" / name for name in ("loop.sv", "modulator.sv", "run.sv")])
 sys.path.insert(0, str(ROOT / "tools"))
 import model_deadband  # noqa: E402

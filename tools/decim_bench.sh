@@ -5,7 +5,6 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 out=build/decim_bench
-rtl="rtl/seq.sv rtl/autorange.sv rtl/decim.sv rtl/ratio_logic.sv"
 bench=tests/decim_bench.sv
 log=$out/decim_bench.log
 
@@ -23,6 +22,8 @@ figure() {
 # Check the tools and sources
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v vvp > /dev/null || fail "vvp not found"
+[ -s rtl/logic.f ] || fail "rtl/logic.f is missing or empty"
+rtl=$(sed -e '/^\/\//d' rtl/logic.f)
 for file in $rtl $bench; do
     [ -f "$file" ] || fail "$file is missing"
 done

@@ -6,7 +6,6 @@ cd "$(dirname "$0")/.."
 
 out=build/seq_bench
 params=model/params/typical.params
-rtl="rtl/seq.sv rtl/autorange.sv rtl/decim.sv rtl/ratio_logic.sv"
 model="model/loop.sv model/modulator.sv"
 
 # Cases with auto_range off, in Icarus: gain, X and Y in mV, seed
@@ -44,6 +43,8 @@ figure() {
 for tool in iverilog vvp verilator g++; do
     command -v "$tool" > /dev/null || fail "$tool not found"
 done
+[ -s rtl/logic.f ] || fail "rtl/logic.f is missing or empty"
+rtl=$(sed -e '/^\/\//d' rtl/logic.f)
 for file in $rtl $model $params tests/seq_bench.sv tests/seq_reset.sv; do
     [ -f "$file" ] || fail "$file is missing"
 done

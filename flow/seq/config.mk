@@ -3,8 +3,7 @@
 export DESIGN_NAME = ratio_logic
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(SEQ_ROOT)/rtl/seq.sv $(SEQ_ROOT)/rtl/autorange.sv \
-                       $(SEQ_ROOT)/rtl/decim.sv $(SEQ_ROOT)/rtl/ratio_logic.sv
+export VERILOG_FILES = $(addprefix $(SEQ_ROOT)/,$(shell sed -e '/^\/\//d' $(SEQ_ROOT)/rtl/logic.f))
 export SDC_FILE      = $(SEQ_ROOT)/flow/seq/constraint.sdc
 
 # Repair at both Liberty corners
