@@ -112,7 +112,11 @@ The model's rows come from the same run A: the model bench simulates the blocks 
 (ota1 extracted) and runs the model on their figures; the agreement bench runs mod_g1's circuit
 beside the model and compares 128 periods after 32. The logic's rows and decim_sndr_db come from
 run D, whose model bench printed run A's SNDR and ripple figures again; the logic's command
-benches ran once at tt there. docs/datasheet.md gives the long records and plots, from `make
+benches ran once at tt there. The flow's figures come from run G, `signoff sim
+signoff/cascaderatio.toml seq_flow seq_bench decim_bench --corner tt` on the tree committed as
+e55b8b7, after decim.sv named a change of gain or rate once: the words are the same, but the
+synthesised netlist changed (run D: slack 0.453 / 0.138 ns, core 51,717 µm², 2779 cells). The
+other two benches printed run D's figures again. docs/datasheet.md gives the long records and plots, from `make
 datasheet` on a built tree of 5060cbc (run B) and of da87b50 (run E, equal to run B in every
 earlier record).
 
@@ -125,7 +129,7 @@ earlier record).
 | decim_sndr_db: the words' SNDR at R = 125, −6 dBFS (≥ 84 dB) | model | 91.97 / 87.97 / 91.04 dB (run D) | model |
 | seq_failures / seq_checks / seq_reset_unknowns: the logic top around the model | seq_bench | 0 / 17,596,990 / 0 (run D) | model and RTL, Icarus and Verilator |
 | decim_failures / decim_checks: words against a direct sinc3 convolution (0, ≥ 4000) | decim_bench | 0 / 21,347 (run D) | RTL, Icarus |
-| seq_route_violations / seq_slack_slow / seq_slack_fast: the logic top | seq_flow | 0 / 0.453 ns / 0.138 ns; core 51,717 µm², 2779 cells (run D) | routed sky130hd |
+| seq_route_violations / seq_slack_slow / seq_slack_fast: the logic top | seq_flow | 0 / 0.599 ns / 0.142 ns; core 52,866 µm², 2828 cells (run G) | routed sky130hd |
 
 Every row of the specification, with its state, is printed by `signoff run`; what is not met or
 not built yet stands in signoff/pending with its reason. Design failures met on the way are in

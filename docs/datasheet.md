@@ -177,7 +177,11 @@ column says whether a figure comes from the model, the schematic or the extracte
   and the automatic range. Its model bench printed the same SNDR and ripple figures as run A's.
   The logic's command benches were run again at tt alone, because their three corners' runs had
   shared one build folder and overwritten each other's files.
-- run E: `make datasheet` on a built tree of the same commit. Its records equal run B's in every
+- run G: `signoff sim signoff/cascaderatio.toml seq_flow seq_bench decim_bench --corner tt` on
+  the tree committed as e55b8b7, whose decim.sv names a change of gain or rate once. The logic
+  benches printed run D's figures again; the routed netlist changed, so the flow's figures are
+  run G's.
+- run E: `make datasheet` on a built tree of the same commit as run D. Its records equal run B's in every
   earlier table, and add the words and the automatic range.
 
 | parameter | condition | limit | value | source |
@@ -209,7 +213,7 @@ column says whether a figure comes from the model, the schematic or the extracte
 | logic bench | every output of the logic top around the model, automatic range included; Icarus and Verilator | 0 failures, ≥ 1000 checks | 0 failures in 17,596,990 checks | run D |
 | decimator bench | every word against a direct sinc3 convolution, both rates, Icarus | 0 failures, ≥ 4000 checks | 0 failures in 21,347 checks | run D |
 | logic reset | outputs unknown after reset, Icarus | 0 | 0 | run D |
-| logic, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.453 ns (slow), 0.138 ns (fast) | run D |
+| logic, routed | sky130hd, stock OpenROAD flow, 5 % derate | 0 violations, slack ≥ 0 | 0 violations; slack 0.599 ns (slow), 0.142 ns (fast) | run G |
 
 Each input current is the pin's mean current into the IP over mod_g1's or mod_g4's measured
 window (256 periods), with the feedback's switched load. The two pins of a channel carry equal and
@@ -227,7 +231,7 @@ feedback-edge rows are in the README's results table.
 | block | area | source |
 |---|---|---|
 | ota1 with its choppers, chop driver and CMFB | 128.9 × 109.2 µm (14072 µm²) | drawn, run A (signoff's area figure) |
-| logic (sequencer, decimator, automatic range) | core of 51,717 µm², holding 2779 cells of 24,046 µm² (680 of them tap cells) | stock flow, sky130hd, run D |
+| logic (sequencer, decimator, automatic range) | core of 52,866 µm², holding 2828 cells of 24,550 µm² (688 of them tap cells) | stock flow, sky130hd, run G |
 | MIM capacitors outside ota1 (C1, C2, the bias cell's and OTA2's) | 39,700 µm² of plate | the schematics' MIM units |
 | the rest | not drawn | |
 
