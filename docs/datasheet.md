@@ -177,12 +177,12 @@ column says whether a figure comes from the model, the schematic or the extracte
   and the automatic range. Its model bench printed the same SNDR and ripple figures as run A's.
   The logic's command benches were run again at tt alone, because their three corners' runs had
   shared one build folder and overwritten each other's files.
+- run E: `make datasheet` on a built tree of the same commit as run D. Its records equal run B's in every
+  earlier table, and add the words and the automatic range.
 - run G: `signoff sim signoff/cascaderatio.toml seq_flow seq_bench decim_bench --corner tt` on
   the tree committed as e55b8b7, whose decim.sv names a change of gain or rate once. The logic
   benches printed run D's figures again; the routed netlist changed, so the flow's figures are
   run G's.
-- run E: `make datasheet` on a built tree of the same commit as run D. Its records equal run B's in every
-  earlier table, and add the words and the automatic range.
 
 | parameter | condition | limit | value | source |
 |---|---|---|---|---|
