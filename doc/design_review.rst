@@ -5,8 +5,8 @@ This table holds every finding of the design reviews: the plan's (R1 to R11), th
 of the plan (S1 to S3), the review of the first cut (C1 to C7), the review of the changed plan
 (D1 to D5), the review of the third landing (E1 to E10) and, of the review of the fourth plan,
 the cases of the decimator and the automatic range (F3 and F5; F1, F2 and F4 belong to the
-two-tap feedback, which is not built yet). Each line gives the failing case, its severity, what
-the design does about it and the test or run that covers it.
+two-tap feedback, which is not built yet), and a finding in the documents (G1). Each line gives
+the failing case, its severity, what the design does about it and the test or run that covers it.
 
 Unless a line says otherwise, figures come from run A, the whole of .ci/run on a clean clone of
 commit 5060cbc on 2026-12-24 (``signoff run`` on both configurations, SIGNOFF PASS on each), with
@@ -330,3 +330,9 @@ datasheet`` on a built tree of the same commit.
      - mod_auto at tt: drop 53.6 periods after the step (limit 64, extracted, run D);
        seq_bench: 128 steps, each phase of a frame twice, drops 51 to 57 periods after the step
        (run D); make model_records: 96 steps at eight phases, 50 to 55 periods (model, run E)
+   * - G1
+     - The 0.01 bar read as general, but the fs/8 ripple breaks it at X = 60, Y = 50 mV, gain
+       four, ss_cold; the power row left out the logic
+     - minor
+     - Datasheet and README narrowed
+     - no bench; the case was not rerun here

@@ -65,7 +65,7 @@ from a model.
 | ratio_g1: density at X = 300, Y = 150 mV, gain one (1/3 ± 0.01) | mod_g1 | 0.33285 / 0.33273 / 0.33261 | 0.33321 / 0.33333 / 0.33321 |
 | ratio_g4: density at X = 240, Y = 210 mV, gain four (4/15 ± 0.01) | mod_g4 | 0.26490 / 0.26441 / 0.26635 | 0.26526 / 0.26441 / 0.26575 |
 | ratio_fullscale: density at X = 50, Y = 400 mV (−7/9 ± 0.01) | mod_fs | −0.77713 | −0.77713 |
-| power: supply power (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW |
+| power: supply power of the analog blocks and ibias; the logic's power was not simulated (≤ 2 mW) | mod_g1 | 0.625 mW | 0.625 mW |
 | startup: settling after a supply ramp (≤ 20 µs) | startup | 5.1 / 5.1 / 5.1 µs | 5.1 / 5.1 / 5.1 µs |
 | startup_cm1 / startup_cm2: output common modes against vcm1 and vcm2 at the end (≤ 25 mV) | startup | 7.2 / 14.4 / 2.6 mV, 3.4 / 7.3 / 0.3 mV | 7.1 / 14.4 / 2.6 mV, 3.4 / 7.3 / 0.3 mV |
 | startup_converting: mean of the bits after 8 periods (1/3 ± 0.05), over startup_periods bits (≥ 31) | startup | 0.35484 / 0.35484 / 0.35484, 31 bits | 0.35484 / 0.35484 / 0.35484, 31 bits |

@@ -66,9 +66,11 @@ X − Y by four against the same reference and is for small differences: the loo
 within about ±0.9 of full scale, so 4·|X − Y| ≤ 0.9·(X + Y). Beyond that the loop saturates, and it
 recovers without a reset once the input is back in range (see the electrical table).
 
-The bitstream's mean is the ratio. A sinc2 filter over 256 periods gives the density within the
-table's 0.01 bar, and a longer decimator reaches the model's SNDR. Near X = Y the model shows a
-narrow dead band, described below.
+The bitstream's mean is the ratio. At X + Y = 450 mV, with the sensor's 10 mV ripple at fs/8 on
+X, a sinc2 filter over 256 periods gives the density within the table's 0.01 bar, and a longer
+decimator reaches the model's SNDR. The ripple also moves the density, by more as X + Y falls: at
+X = 60 mV, Y = 50 mV and gain four the density fails the 0.01 bar at ss_cold. Near X = Y the model
+shows a narrow dead band, described below.
 
 ## Digital interface
 
@@ -190,7 +192,7 @@ column says whether a figure comes from the model, the schematic or the extracte
 | density, gain four | X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26490 / 0.26441 / 0.26635 | extracted, run A |
 | density at full scale | X = 50, Y = 400 mV | −7/9 ± 0.01 | −0.77713 | extracted, run A |
 | density after overload | gain four at 4/3 of full scale, then X = 240, Y = 210 mV | 4/15 ± 0.01 | 0.26538 | extracted, run A |
-| supply power | X = 300, Y = 150 mV, gain one | ≤ 2 mW at 1.8 V | 0.625 / 0.542 / 0.711 mW | extracted, run A |
+| supply power | X = 300, Y = 150 mV, gain one; analog blocks and ibias; the logic's power was not simulated | ≤ 2 mW at 1.8 V | 0.625 / 0.542 / 0.711 mW | extracted, run A |
 | input current, Xp and Xn | X = 300, Y = 150 mV, gain one | | ±5.68 / ±5.18 / ±6.28 µA | extracted, run A |
 | input current, Yp and Yn | X = 300, Y = 150 mV, gain one | | ±2.82 / ±2.57 / ±3.11 µA | extracted, run A |
 | input current, Xp and Xn | X = 240, Y = 210 mV, gain four | | ±10.77 / ±9.87 / ±11.85 µA | extracted, run A |
